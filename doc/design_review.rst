@@ -1,0 +1,210 @@
+Design review findings
+======================
+
+The table below holds every finding of the design review of the plan
+(rows R1 to R9) and every case of the second review of the plan (rows S1
+to S6), with the change each one made and the test or run that must cover
+it. The six cases of the second review were found by reading the plan and
+the specification, and none of them has been simulated. In the first stage
+the only tests that exist are the rule table test, the XOR test that
+compares every layer but Via1 between tessera_buf_1 and tessera_mux2_1, and
+``signoff run`` on those two cells (drc, abutment, lvs, pex, lef and
+original, with one planted fault, a dropped programming via in
+tessera_mux2_1, which lvs must catch). None of these covers a row below, so
+every covering test is still to be built and stands in the sign-off pending
+list. When you build a part, its rows tell you which test must come with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 22 7 26 18 10
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+     - Test exists
+   * - R1
+     - Lower tree levels do not steer fully
+     - With 2 µm tree devices and PMOS loads, tessera_maj3_1 at A = 0,
+       B = C = 1 swings 0.163 V at ss 125 °C, and tessera_mux2_1 swings
+       0.221 V. A chain of bottom-level inputs decays.
+     - high
+     - The steering rule sizes the tree. The body is drawn with 4 µm tree
+       devices, an 8/0.5 µm tail and rppd loads, which gave 0.277 V at
+       worst in the probe run. Two cascaded two-level stages are the
+       fallback.
+     - Steering bench, and signoff's logic check at the stated levels
+     - Not built yet, on the sign-off pending list
+   * - R2
+     - Zero-crossing Liberty disagrees with single-ended re-simulation
+     - A buffer with 1 µm PMOS loads at tt and 20 fF has a zero-crossing
+       delay of 118.7 ps, while Y alone crosses its mid-swing at 100.2 ps
+       rising and 157.6 ps falling. Every arc would fail signoff's
+       re-simulation.
+     - high
+     - Linear loads, which kept each output's mid-swing crossing within
+       1.8 ps of the zero crossing in the probe run. The characteriser
+       reports that gap at every point. If the gap cannot be held, the
+       differential Liberty carries single-ended tables for each pin.
+     - Edge bench on tessera_buf_1, and signoff's arcs check
+     - Not built yet, on the sign-off pending list
+   * - R3
+     - Power-grid via stacks short tessera Metal2
+     - The platform's grid drops a via stack with pads on Metal2 to Metal5
+       on every rail under every TopMetal1 stripe, and the detailed placer
+       does not see it. A 10 µm cell lands under a stripe with a chance of
+       about 16 % and its Metal2 columns short to a rail.
+     - high
+     - Partly met by the layout, whose Metal2 columns stop short of the VSS
+       rails at the top and bottom edges of the cell. The stacks also land
+       on the middle VDD rail, so the flow snippet must still place hard
+       placement blockages for tessera cells under every TopMetal1 stripe.
+       The snippet is not built yet.
+     - A test on the routed database that no tessera instance overlaps a
+       power-grid via, and signoff's routed check
+     - Not built yet, on the sign-off pending list
+   * - R4
+     - Optimiser rewires one leg of a pair
+     - Pin swapping in repair_timing treats A and C of tessera_maj3_1 as
+       equivalent and swaps their nets without A_N and C_N. Routed LVS
+       compares with the database's own netlist and passes.
+     - high
+     - The flow snippet sets dont_touch on every tessera instance and on
+       every net at a tessera signal pin or VBN, sets SKIP_PIN_SWAP=1,
+       SKIP_GATE_CLONING=1 and DONT_BUFFER_PORTS=1, and builds no clock
+       tree on an MCML net.
+     - Equivalence of the routed netlist with the netlist the flow started
+       from, and a structural test that no kit cell sits on an MCML net
+     - Not built yet, on the sign-off pending list
+   * - R5
+     - Tail headroom and load range at the current limit and at −40 °C
+     - The tail had 27 mV to spare at 40 µA and ss 125 °C and left
+       saturation by 18 mV at 52 µA. The PMOS load bias fell to 0.18 V at
+       ss −40 °C, under its 0.2 V floor.
+     - high
+     - The tail is drawn at 8/0.5 µm. VBN will come from a replica with the
+       full stack, so every tail sits at the replica's drain voltage.
+       Resistor loads need no load bias. The bias and headroom benches also
+       run at ss −40 °C and 52 µA.
+     - Headroom bench (tail drain minus saturation voltage at least 0.1 V)
+       and bias bench
+     - Not built yet, on the sign-off pending list
+   * - R6
+     - PMOS loads leave the triode region
+     - At tt and 0.30 V swing a 1 µm PMOS load was 26 mV from saturation,
+       and it saturated at ss −40 °C. The falling edge slowed, which feeds
+       R2.
+     - high
+     - Linear rppd loads of about 7.5 kΩ, drawn in the body, with the
+       regulated swing fixed at 0.30 V and 0.25 V as the least.
+     - Edge bench and steering bench
+     - Not built yet, on the sign-off pending list
+   * - R7
+     - Characterisation exceeds the CI budget
+     - 29 arcs at 16 points and 14 bisected constraint tables need 3,600
+       to 4,500 transients over two corners, about 2 h on two cores,
+       against the 60 min limit.
+     - high
+     - Three-by-three tables with extra points only at bends, single-point
+       constraints bisected to 5 %, about 700 runs in all, and a budget of
+       runs times measured seconds per run. CI prints the time of every
+       stage, and the whole run is timed once on two cores.
+     - Stage times printed by CI, and the run timed on two cores
+     - Not built yet, on the sign-off pending list
+   * - R8
+     - Bias fixture current counted as cell leakage
+     - A fixture that feeds the bias cell from the cell's VDD adds at least
+       90 µA to the 40 µA of tessera_buf_1, so the arcs check fails or
+       every power figure is three times too high.
+     - medium
+     - The fixture's bias cell has its own supply node (VDDB), in the
+       sign-off configuration and in the characteriser alike.
+     - Comparison of leakage with I_tail × VDD at one point, and signoff's
+       arcs check
+     - Not built yet, on the sign-off pending list
+   * - R9
+     - Delay compared with the wrong cell
+     - A lone single-level buffer (59 ps) was compared with sg13g2_buf_1
+       (76 ps). The programmed body takes 93 to 106 ps at tt.
+     - medium
+     - The programmed body is compared with sg13g2_buf_1, sg13g2_mux2_1 and
+       sg13g2_xor2_1 at equal load. It is expected to lose to the buffer
+       and beat the multiplexer.
+     - Comparison table of the datasheet, from characterised Liberty at
+       equal load
+     - Not built yet, on the sign-off pending list
+   * - S1
+     - Abutting cells of different bias cells short their VBN nets
+     - A design of the demonstrator's size (351 unit cells) needs two bias
+       cells. The placer puts a VBN_0 cell beside a VBN_1 cell, their
+       Metal3 bars join the nets, and two amplifiers drive one node.
+     - high
+     - The conversion counts tails and assigns bias groups of at most 256
+       unit cells, each with its own bias cell and net. Each group is kept
+       in its own placement region, with a gap or a spacer cell without VBN
+       bars between groups.
+     - LVS of a block with two bias cells
+     - Not built yet, on the sign-off pending list
+   * - S2
+     - Equivalence passes wrong complement pins
+     - A conversion that ties both A and A_N of tessera_buf_1 to n_N still
+       passes, because the model reads only A and LVS follows the netlist.
+       Both gates of the pair see one voltage and Y is undefined.
+     - high
+     - At every MCML instance the equivalence run also proves that each _N
+       input is the complement of its true input, in the converted and in
+       the routed netlist.
+     - Equivalence with the complement proof, and a half-swapped pair as a
+       planted fault
+     - Not built yet, on the sign-off pending list
+   * - S3
+     - Low-resistance loads are never simulated
+     - The corners hold only typical and high resistors. Slow transistors
+       with low resistors carry about 20 % more current (40 µA against
+       33 µA at ss and 1.08 V), which lowers the tail drain and raises the
+       leakage of off devices.
+     - medium
+     - The bias, steering and headroom benches also run with the kit's
+       low-resistance corner (res_bcs) at tt and ss and at all three
+       temperatures, held to the same limits.
+     - Bias, steering and headroom benches at res_bcs
+     - Not built yet, on the sign-off pending list
+   * - S4
+     - Permitted VBN ripple and VSS drop take the swing below 0.25 V
+     - The 10 mV ripple costs about 27 mV of a 0.27 V swing at ss, so a
+       worst vector falls to 0.243 V while each row passes alone. 256 cells
+       draw 10 mA through VSS, so every shared ohm takes another 10 mV from
+       a remote tail.
+     - medium
+     - A VSS-drop limit holds for the cells of one bias cell. The steering
+       bench runs with the tail's gate-source voltage reduced by that drop
+       plus the 10 mV ripple and still requires 0.25 V.
+     - Steering bench with the reduced tail bias
+     - Not built yet, on the sign-off pending list
+   * - S5
+     - High-fanout MCML nets are not buffered
+     - tessera_inv_se hides load in synthesis. After conversion one
+       tessera_tocml_1 clocking 64 flip-flops drives about 0.64 pF through
+       7.5 kΩ and needs over 8 ns per phase, and dont_touch stops any
+       repair.
+     - high
+     - After removing the inverters, the conversion builds tessera_buf_1
+       trees, clock and reset included, to a characterised
+       max_capacitance before it sets dont_touch. The routed block is
+       checked against that limit again.
+     - max_capacitance check of the converted netlist and of the routed
+       block
+     - Not built yet, on the sign-off pending list
+   * - S6
+     - Start-up passes with one cell and fails with 256
+     - The start-up row names no load. The 256 tails add about 13 pF to
+       VBN, so a bias cell with 3 pF and 3 µA takes 2.7 µs to charge VBN,
+       past the 2 µs limit that one cell meets.
+     - medium
+     - The start-up bench runs with 1 and with 256 unit cells plus VBN
+       wiring at every corner of the bias bench, and reports the longer
+       time as bias.start_us.
+     - Start-up bench at 1 and 256 cells
+     - Not built yet, on the sign-off pending list

@@ -1,0 +1,1 @@
+# tessera-cml cell library

@@ -1,0 +1,1 @@
+# tessera-cml layout generators
