@@ -148,11 +148,13 @@ class Cell:
             for shape, labels in zip(shapes, names):
                 box = shape.bbox()
                 where = f"{metal} pin shape {self.point_text(box.left, box.bottom)}-{self.point_text(box.right, box.top)}"
-                # A programming column that no port of this cell uses keeps its pin marker, so
-                # that every programmed cell has the same polygons, and is read as plain metal.
-                if not labels:
+                # A Metal2 programming column that no port of this cell uses keeps its pin marker,
+                # so that every programmed cell has the same polygons, and is read as plain metal.
+                if not labels and metal == "Metal2":
                     self.unnamed[metal].insert(shape)
                     continue
+                if not labels:
+                    self.fail(f"{where} has no label")
                 if len(labels) > 1:
                     self.fail(f"{where} carries different labels {', '.join(sorted(labels))}")
                 pins.setdefault(labels.pop(), {}).setdefault(metal, db.Region()).insert(shape)

@@ -383,10 +383,23 @@ def test_label_on_pin_edge(tmp_path):
     write_lef([save(layout, tmp_path / "tessera_fake_1.gds")], tmp_path / "out.lef")
 
 
-def test_unlabelled_pin_shape(tmp_path):
+def test_unlabelled_metal2_pin_shape_is_obstruction(tmp_path):
     layout, top = full_layout()
     add_pin(layout, top, "Metal2", 1.5, 1.0, 1.7, 3.0)
-    expect_error(tmp_path, layout, "Metal2 pin shape .* has no label")
+    gds = tmp_path / "tessera_fake_1.gds"
+    layout.write(str(gds))
+    out = tmp_path / "out.lef"
+    write_lef([gds], out)
+    text = out.read_text()
+    obstruction = text[text.index("  OBS"):]
+    assert "RECT 1.5 1 1.7 3 ;" in obstruction
+    assert "RECT 1.5 1 1.7 3 ;" not in text[:text.index("  OBS")]
+
+
+def test_unlabelled_metal3_pin_shape(tmp_path):
+    layout, top = full_layout()
+    add_pin(layout, top, "Metal3", 0.2, 3.0, 1.7, 3.3)
+    expect_error(tmp_path, layout, "Metal3 pin shape .* has no label")
 
 
 def test_unlabelled_second_rail(tmp_path):
