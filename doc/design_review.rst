@@ -32,9 +32,9 @@ list. When you build a part, its rows tell you which test must come with it.
        0.221 V. A chain of bottom-level inputs decays.
      - high
      - The steering rule sizes the tree. The body is drawn with 4 µm tree
-       devices, an 8/0.5 µm tail and rppd loads, which gave 0.277 V at
-       worst in the probe run. Two cascaded two-level stages are the
-       fallback.
+       devices, an 8/0.5 µm tail and rppd loads, the sizes for which the
+       plan's probe run gave 0.277 V at worst. Two cascaded two-level
+       stages are the fallback.
      - Steering bench, and signoff's logic check at the stated levels
      - Not built yet, on the sign-off pending list
    * - R2
@@ -57,11 +57,11 @@ list. When you build a part, its rows tell you which test must come with it.
        does not see it. A 10 µm cell lands under a stripe with a chance of
        about 16 % and its Metal2 columns short to a rail.
      - high
-     - Partly met by the layout, whose Metal2 columns stop short of the VSS
-       rails at the top and bottom edges of the cell. The stacks also land
-       on the middle VDD rail, so the flow snippet must still place hard
-       placement blockages for tessera cells under every TopMetal1 stripe.
-       The snippet is not built yet.
+     - The cell alone cannot avoid it: its Metal2 columns cross the middle
+       VDD rail and reach over the inner half of each VSS rail, where the
+       LO column ties to VSS. The flow snippet must place hard placement
+       blockages for tessera cells under every TopMetal1 stripe. The
+       snippet is not built yet.
      - A test on the routed database that no tessera instance overlaps a
        power-grid via, and signoff's routed check
      - Not built yet, on the sign-off pending list
