@@ -1,38 +1,40 @@
 # Universal body layout
 
+import math
 from dataclasses import dataclass
 
 from tessera.layout.draw import Canvas, load_tables
 
-SITES = 48
+SITES = 46
 
 # Tree and tail devices, in um
 TREE_WIDTH = 4.0
 TREE_LENGTH = 0.13
 TAIL_LENGTH = 0.5
-TAIL_FINGERS = 2
 
 # Load resistors: three rppd segments in series for each output
 LOAD_SEGMENTS = 3
 LOAD_WIDTH = 0.5
 LOAD_LENGTH = 4.6
-LOAD_PITCH = 0.72
 
-# Activ left edges of the two device columns
+# Floorplan: Activ left edges of the two device columns and the first site of the top channel
 LOW_ACTIV_X = 3.36
-TOP_ACTIV_X = 9.6
-RESISTOR_X = 17.94
+TOP_ACTIV_X = 9.12
+TOP_FIRST_SITE = 28
 
 # Metal2 columns of the two programming channels, left to right
 LOW_COLUMNS = ["LO", "HI", "BOT_N", "BOT", "MID_N", "MID"]
 TOP_COLUMNS = ["HI", "LO", "TOP0", "TOP0_N", "TOP1", "TOP1_N", "Y", "Y_N"]
-TOP_FIRST_SITE = 29
 
-# Metal2 verticals between and over the device columns
+# Metal2 verticals over the lower device column, and over the top one (offsets from its Activ)
 LOW_VERTICALS = {"n0": 4.0, "n1": 4.48, "t": 4.96}
-GAP_VERTICALS = {"m10": 8.22, "m11": 8.70, "m00": 9.18}
-TOP_VERTICALS = {"Y": 10.08, "Y_N": 10.56}
-VBN_STACK_Y = 1.90
+TOP_VERTICALS = {"Y": 0.48, "Y_N": 0.96}
+# Nets that join the two device columns through verticals in the gap between them
+GAP_NETS = ["m10", "m11", "m00"]
+
+
+def up(value, step=0.005):
+    return math.ceil(round(value / step, 6)) * step
 
 
 @dataclass(frozen=True)
@@ -53,22 +55,34 @@ class Body:
 
     def __init__(self, canvas, rules, template):
         self.c = canvas
-        self.r = rules["rules"]
+        self.r = r = rules["rules"]
         self.t = template
         self.height = template["frame"]["height"]
         self.width = SITES * template["frame"]["site_width"]
         self.stubs = {}
 
-        # Derived figures
-        r = self.r
+        # Derived sizes
         self.via = r["V1_a"]
         self.via_pad = self.via + 2 * r["V1_c"]
         self.via_end = self.via / 2 + r["V1_c1"]
+        self.metal2 = r["Mn_a"]
         self.cont = r["Cnt_a"]
         self.cont_pitch = r["Cnt_a"] + r["Cnt_b"]
         self.pad = r["Cnt_a"] + 2 * r["Cnt_d"]
         self.outer_strip = r["Cnt_c"] + r["Cnt_a"] + r["Cnt_f"]
         self.inner_strip = r["Cnt_a"] + 2 * r["Cnt_f"]
+        # Gate stubs start this far outside the Activ edge
+        self.stub_start = r["Cnt_e"] - r["M1_c1"]
+        # Strip contacts keep their Metal1 a spacing away from the stubs
+        self.strip_margin = max(r["Cnt_c"], r["M1_b"] + 2 * r["M1_c1"] - r["Cnt_e"])
+
+    def first_top_column(self):
+        pins = self.t["pins"]
+        return pins["first_column"] + TOP_FIRST_SITE * pins["column_pitch"]
+
+    def top_column_x(self):
+        pitch = self.t["pins"]["column_pitch"]
+        return {name: self.first_top_column() + k * pitch for k, name in enumerate(TOP_COLUMNS)}
 
     # Frame: boundary, rails, taps
     def frame(self):
@@ -91,44 +105,43 @@ class Body:
         for y in t["rails"]["vss"]:
             c.text("Metal1_text", "VSS", width / 2, y)
 
-    # Device stack with horizontal gates; returns strip and gate centre lines
-    def stack(self, x0, y0, width, items):
+    # Lowest Activ edge: clear of the tap's pSD, and its strip's Metal1 clear of the VSS rail
+    def stack_bottom(self):
+        r, t = self.r, self.t
+        return max(t["taps"]["substrate_psd_half"] + r["pSD_d"], t["rails"]["width"] / 2 + r["M1_e"] - r["Cnt_c"])
+
+    # Device stack with horizontal gates; returns strip and gate centre lines and its top
+    def stack(self, x0, y0, items):
         r = self.r
         y = y0
-        strips, gates = [], []
+        strips, gates = {}, {}
         for item in items:
-            if isinstance(item, Strip):
-                strips.append((item, y, y + item.height))
+            size = item.height if isinstance(item, Strip) else item.length
+            if isinstance(item, Gate):
+                self.c.box("GatPoly", x0 - r["Gat_c"], y, x0 + TREE_WIDTH + r["Gat_c"], y + size)
+                gates[item.name] = y + size / 2
+            elif item.contact == "low":
+                strips.setdefault(item.net, []).append(y + r["Cnt_c"] + self.cont / 2)
+            elif item.contact == "high":
+                strips.setdefault(item.net, []).append(y + size - r["Cnt_c"] - self.cont / 2)
             else:
-                gates.append((item, y, y + item.length))
-            y += item.height if isinstance(item, Strip) else item.length
-        self.c.box("Activ", x0, y0, x0 + width, y)
-        for gate, bottom, top in gates:
-            self.c.box("GatPoly", x0 - r["Gat_c"], bottom, x0 + width + r["Gat_c"], top)
-        centres = {}
-        for strip, bottom, top in strips:
-            if strip.contact == "low":
-                yc = bottom + r["Cnt_c"] + self.cont / 2
-            elif strip.contact == "high":
-                yc = top - r["Cnt_c"] - self.cont / 2
-            else:
-                yc = (bottom + top) / 2
-            centres.setdefault(strip.net, []).append(yc)
-        gate_centres = {gate.name: (bottom + top) / 2 for gate, bottom, top in gates}
-        return centres, gate_centres, y
+                strips.setdefault(item.net, []).append(y + size / 2)
+            y += size
+        self.c.box("Activ", x0, y0, x0 + TREE_WIDTH, y)
+        return strips, gates, y
 
     # Contacts and Metal1 along a strip
-    def strip_metal(self, x1, x2, y, left=None, right=None):
-        margin = 0.17
-        span = x2 - x1 - 2 * margin
-        count = int((span - self.cont) / 0.36) + 1
-        used = self.cont + (count - 1) * 0.36
-        start = x1 + margin + (span - used) / 2 + self.cont / 2
+    def strip_metal(self, x1, y, left=None, right=None):
+        x2 = x1 + TREE_WIDTH
+        span = x2 - x1 - 2 * self.strip_margin
+        count = int((span - self.cont) / self.cont_pitch) + 1
+        used = self.cont + (count - 1) * self.cont_pitch
+        start = x1 + self.strip_margin + (span - used) / 2 + self.cont / 2
         for k in range(count):
-            self.c.square("Cont", start + k * 0.36, y, self.cont)
+            self.c.square("Cont", start + k * self.cont_pitch, y, self.cont)
         end = self.r["M1_c1"] + self.cont / 2
         lo = start - end if left is None else left
-        hi = start + (count - 1) * 0.36 + end if right is None else right
+        hi = start + (count - 1) * self.cont_pitch + end if right is None else right
         self.c.box("Metal1", lo, y - self.cont / 2, hi, y + self.cont / 2)
 
     def via1(self, x, y, metal1=True, metal2=True):
@@ -136,21 +149,20 @@ class Body:
         if metal1:
             self.c.box("Metal1", x - self.via_end, y - self.via_pad / 2, x + self.via_end, y + self.via_pad / 2)
         if metal2:
-            self.c.box("Metal2", x - 0.1, y - self.via_end, x + 0.1, y + self.via_end)
+            self.c.box("Metal2", x - self.metal2 / 2, y - self.via_end, x + self.metal2 / 2, y + self.via_end)
 
     def vertical(self, x, y1, y2):
-        self.c.box("Metal2", x - 0.1, min(y1, y2) - self.via_end, x + 0.1, max(y1, y2) + self.via_end)
+        self.c.box("Metal2", x - self.metal2 / 2, min(y1, y2) - self.via_end, x + self.metal2 / 2,
+                   max(y1, y2) + self.via_end)
 
     # Gate pad on the Activ edge and its Metal1 stub towards a channel
     def gate_stub(self, name, edge, side, y, reach):
-        r = self.r
-        near = edge + side * r["Gat_d"]
+        near = edge + side * self.r["Gat_d"]
         far = near + side * self.pad
         self.c.box("GatPoly", min(near, far), y - self.pad / 2, max(near, far), y + self.pad / 2)
-        self.c.box("GatPoly", min(edge, near), y - TREE_LENGTH / 2, max(edge, near), y + TREE_LENGTH / 2)
-        contact = edge + side * (r["Cnt_e"] + self.cont / 2)
+        contact = edge + side * (self.r["Cnt_e"] + self.cont / 2)
         self.c.square("Cont", contact, y, self.cont)
-        start = contact - side * (self.cont / 2 + r["M1_c1"])
+        start = edge + side * self.stub_start
         self.c.box("Metal1", min(start, reach), y - self.via_pad / 2, max(start, reach), y + self.via_pad / 2)
         self.stubs[name] = y
 
@@ -160,18 +172,21 @@ class Body:
         xs = {}
         for index, name in enumerate(names):
             x = first_x + index * pins["column_pitch"]
-            # Y_N starts above the Metal2 that brings the Y load under it
-            bottom = pins["edge_clearance"] + (0.41 if name == "Y_N" else 0)
+            bottom = pins["edge_clearance"]
+            if name == "Y_N":
+                # Y_N starts above the Metal2 that brings the Y load under it
+                bottom += self.metal2 + self.r["Mn_b"]
             for layer in ("Metal2", "Metal2_pin"):
                 self.c.box(layer, x - pins["column_width"] / 2, bottom, x + pins["column_width"] / 2,
                            self.height - pins["edge_clearance"])
             xs[name] = x
         return xs
 
-    # Via1 on a rail for a tied column, teeth for LO
+    # A tied column takes one Via1 on the VDD rail
     def tie_high(self, x):
         self.via1(x, self.t["rails"]["vdd"], metal1=False, metal2=False)
 
+    # LO reaches both VSS rails through a Metal1 tooth and a Via1
     def tie_low(self, x):
         clearance = self.t["pins"]["edge_clearance"]
         for rail in self.t["rails"]["vss"]:
@@ -189,71 +204,58 @@ class Body:
         self.wiring(low, top)
         self.bias_bars()
         self.low_channel = self.channel(LOW_COLUMNS, self.t["pins"]["first_column"])
-        first_top = self.t["pins"]["first_column"] + TOP_FIRST_SITE * self.t["pins"]["column_pitch"]
-        self.top_channel = self.channel(TOP_COLUMNS, first_top)
+        self.top_channel = self.channel(TOP_COLUMNS, self.first_top_column())
         for channel in (self.low_channel, self.top_channel):
             self.tie_high(channel["HI"])
             self.tie_low(channel["LO"])
 
-    # Lowest Activ edge: clear of the tap's pSD, and its strip's Metal1 clear of the VSS rail
-    def stack_bottom(self):
-        r, t = self.r, self.t
-        return max(t["taps"]["substrate_psd_half"] + r["pSD_d"], t["rails"]["width"] / 2 + r["M1_e"] - r["Cnt_c"])
-
     # Lower levels and tail, stubs to the left channel
     def low_devices(self):
-        x0 = LOW_ACTIV_X
+        r, x0 = self.r, LOW_ACTIV_X
         outer, inner = self.outer_strip, self.inner_strip
         chain = [Strip("n0", outer, "low"), Gate("bot.0", TREE_LENGTH), Strip("t", inner),
                  Gate("tail.0", TAIL_LENGTH), Strip("VSS", inner), Gate("tail.1", TAIL_LENGTH),
                  Strip("t", inner), Gate("bot.1", TREE_LENGTH), Strip("n1", outer, "high")]
         bottom = self.stack_bottom()
-        strips, gates, _ = self.stack(x0, bottom, TREE_WIDTH, chain)
-        pairs = [Strip("m00", outer, "low"), Gate("mid0.0", TREE_LENGTH), Strip("n0", inner),
-                 Gate("mid0.1", TREE_LENGTH), Strip("m01", outer, "high")]
-        upper = self.height - bottom - 2 * (2 * outer + inner + 2 * TREE_LENGTH) - self.r["Act_b"]
-        more, more_gates, end = self.stack(x0, upper, TREE_WIDTH, pairs)
-        pairs = [Strip("m10", outer, "low"), Gate("mid1.0", TREE_LENGTH), Strip("n1", inner),
-                 Gate("mid1.1", TREE_LENGTH), Strip("m11", outer, "high")]
-        rest, rest_gates, _ = self.stack(x0, end + self.r["Act_b"], TREE_WIDTH, pairs)
-        for table in (more, rest):
-            for net, ys in table.items():
-                strips.setdefault(net, []).extend(ys)
-        gates.update(more_gates)
-        gates.update(rest_gates)
+        strips, gates, _ = self.stack(x0, bottom, chain)
+        pair_height = 2 * outer + inner + 2 * TREE_LENGTH
+        y = self.height - bottom - 2 * pair_height - r["Act_b"]
+        for net, middle in (("m0", "n0"), ("m1", "n1")):
+            level = "mid" + net[1]
+            pair = [Strip(net + "0", outer, "low"), Gate(level + ".0", TREE_LENGTH), Strip(middle, inner),
+                    Gate(level + ".1", TREE_LENGTH), Strip(net + "1", outer, "high")]
+            more, more_gates, y = self.stack(x0, y, pair)
+            y += r["Act_b"]
+            for key, values in more.items():
+                strips.setdefault(key, []).extend(values)
+            gates.update(more_gates)
         reach = self.t["pins"]["first_column"] - self.via_end
         for name in ("bot.0", "bot.1", "mid0.0", "mid0.1", "mid1.0", "mid1.1"):
             self.gate_stub(name, x0, -1, gates[name], reach)
 
         # Tail gates join in a poly bar that takes VBN
-        r = self.r
-        edge = x0 + TREE_WIDTH
-        bar = edge + r["Gat_c"]
-        self.c.box("GatPoly", bar, gates["tail.0"] - TAIL_LENGTH / 2, bar + self.pad,
-                   gates["tail.1"] + TAIL_LENGTH / 2)
+        bar = x0 + TREE_WIDTH + r["Gat_c"]
+        self.c.box("GatPoly", bar, gates["tail.0"] - TAIL_LENGTH / 2, bar + self.pad, gates["tail.1"] + TAIL_LENGTH / 2)
         self.vbn_x = bar + self.pad / 2
-        self.c.square("Cont", self.vbn_x, VBN_STACK_Y, self.cont)
-        self.c.box("Metal1", bar + 0.02, VBN_STACK_Y - 0.18, bar + self.pad - 0.02, VBN_STACK_Y + 0.18)
         return strips, gates
 
     # Top level: four pairs, stubs to the right channel
     def top_devices(self):
         x0 = TOP_ACTIV_X
         outer, inner = self.outer_strip, self.inner_strip
-        bottom = self.stack_bottom()
-        lower = [Strip("Y_N", outer, "low"), Gate("top0.pos", TREE_LENGTH), Strip("m00", inner),
-                 Gate("top0.neg", TREE_LENGTH), Strip("Y", inner), Gate("top3.neg", TREE_LENGTH),
-                 Strip("m11", inner), Gate("top3.pos", TREE_LENGTH), Strip("Y_N", outer, "high")]
-        strips, gates, end = self.stack(x0, bottom, TREE_WIDTH, lower)
-        upper = [Strip("Y_N", outer, "low"), Gate("top1.pos", TREE_LENGTH), Strip("m01", inner),
-                 Gate("top1.neg", TREE_LENGTH), Strip("Y", inner), Gate("top2.neg", TREE_LENGTH),
-                 Strip("m10", inner), Gate("top2.pos", TREE_LENGTH), Strip("Y_N", outer, "high")]
-        more, more_gates, _ = self.stack(x0, self.height - end, TREE_WIDTH, upper)
-        for net, ys in more.items():
-            strips.setdefault(net, []).extend(ys)
-        gates.update(more_gates)
-        first_top = self.t["pins"]["first_column"] + TOP_FIRST_SITE * self.t["pins"]["column_pitch"]
-        reach = first_top + (len(TOP_COLUMNS) - 1) * self.t["pins"]["column_pitch"] + self.via_end
+        strips, gates = {}, {}
+        y = self.stack_bottom()
+        for low_pair, high_pair in ((0, 3), (1, 2)):
+            lower, upper = f"top{low_pair}", f"top{high_pair}"
+            items = [Strip("Y_N", outer, "low"), Gate(lower + ".pos", TREE_LENGTH), Strip(f"m{low_pair:02b}", inner),
+                     Gate(lower + ".neg", TREE_LENGTH), Strip("Y", inner), Gate(upper + ".neg", TREE_LENGTH),
+                     Strip(f"m{high_pair:02b}", inner), Gate(upper + ".pos", TREE_LENGTH), Strip("Y_N", outer, "high")]
+            more, more_gates, end = self.stack(x0, y, items)
+            for key, values in more.items():
+                strips.setdefault(key, []).extend(values)
+            gates.update(more_gates)
+            y = self.height - end
+        reach = self.top_column_x()[TOP_COLUMNS[-1]] + self.via_end
         for name, y in gates.items():
             self.gate_stub(name, x0 + TREE_WIDTH, 1, y, reach)
         return strips, gates
@@ -264,147 +266,167 @@ class Body:
         mid = self.t["rails"]["vdd"]
         body_lo, body_hi = mid - LOAD_LENGTH / 2, mid + LOAD_LENGTH / 2
         head = r["Rppd_c"] + self.cont + r["Cnt_d"]
-        xs = [RESISTOR_X + k * LOAD_PITCH for k in range(2 * LOAD_SEGMENTS)]
+        inset = r["Cnt_d"] - r["M1_c1"]
+        pitch = LOAD_WIDTH + max(r["Gat_b"], r["M1_b"] - 2 * inset)
+        start = up(self.top_column_x()[TOP_COLUMNS[-1]] + self.via_end + r["M1_b"] - inset)
+        xs = [start + k * pitch for k in range(2 * LOAD_SEGMENTS)]
         left, right = xs[0], xs[-1] + LOAD_WIDTH
         implant = head + r["Rppd_b"]
-        c.box("pSD", left - r["Rppd_b"], body_lo - implant, right + r["Rppd_b"], body_hi + implant)
-        c.box("EXTBlock", left - r["Rppd_b"], body_lo - implant, right + r["Rppd_b"], body_hi + implant)
-        c.box("EXTBlock", left - r["Sal_c"], body_lo, right + r["Sal_c"], body_hi)
-        c.box("SalBlock", left - r["Sal_c"], body_lo, right + r["Sal_c"], body_hi)
+        for layer in ("pSD", "EXTBlock"):
+            c.box(layer, left - r["Rppd_b"], body_lo - implant, right + r["Rppd_b"], body_hi + implant)
+        for layer in ("EXTBlock", "SalBlock"):
+            c.box(layer, left - r["Sal_c"], body_lo, right + r["Sal_c"], body_hi)
+        self.load_right = right + r["Sal_c"]
         pads = {}
         for k, x in enumerate(xs):
             c.box("PolyRes", x, body_lo, x + LOAD_WIDTH, body_hi)
             c.box("GatPoly", x, body_lo - head, x + LOAD_WIDTH, body_lo)
             c.box("GatPoly", x, body_hi, x + LOAD_WIDTH, body_hi + head)
             for end, sign in ((body_lo, -1), (body_hi, 1)):
-                y1 = end + sign * r["Rppd_c"]
-                y2 = y1 + sign * self.cont
-                c.box("Cont", x + r["Cnt_d"], min(y1, y2), x + LOAD_WIDTH - r["Cnt_d"], max(y1, y2))
-                outer = end + sign * head
-                inner = end + sign * (head - 0.3)
-                pads[k, sign] = (x + 0.02, min(outer, inner), x + LOAD_WIDTH - 0.02, max(outer, inner))
+                near = end + sign * r["Rppd_c"]
+                far = near + sign * self.cont
+                c.box("Cont", x + r["Cnt_d"], min(near, far), x + LOAD_WIDTH - r["Cnt_d"], max(near, far))
+                pads[k, sign] = (x + inset, min(near, far) - r["M1_c1"], x + LOAD_WIDTH - inset,
+                                 max(near, far) + r["M1_c1"])
+                c.box("Metal1", *pads[k, sign])
 
         def join(a, b, sign):
             box_a, box_b = pads[a, sign], pads[b, sign]
             c.box("Metal1", min(box_a[0], box_b[0]), box_a[1], max(box_a[2], box_b[2]), box_a[3])
 
         half = self.t["rails"]["width"] / 2
-        for k, sign in pads:
-            c.box("Metal1", *pads[k, sign])
-        # Y_N load: VDD, s2 (up), s1 (down), s0 (up)
-        x1, y1, x2, y2 = pads[2, -1]
-        c.box("Metal1", x1, y2 - 0.01, x2, mid - half + 0.01)
+        # Y_N load: VDD, segment 2 up, segment 1 down, segment 0 up
+        x1, _, x2, top = pads[2, -1]
+        c.box("Metal1", x1, top, x2, mid - half)
         join(2, 1, 1)
         join(1, 0, -1)
-        # Y load: VDD, s3 (down), s4 (up), s5 (down)
-        x1, y1, x2, y2 = pads[3, 1]
-        c.box("Metal1", x1, mid + half - 0.01, x2, y1 + 0.01)
+        # Y load: VDD, segment 3 down, segment 4 up, segment 5 down
+        x1, bottom, x2, _ = pads[3, 1]
+        c.box("Metal1", x1, mid + half, x2, bottom)
         join(3, 4, -1)
         join(4, 5, 1)
         self.load_ends = {"Y_N": (xs[0] + LOAD_WIDTH / 2, sum(pads[0, 1][1::2]) / 2),
-                          "Y": (xs[5] + LOAD_WIDTH / 2, sum(pads[5, -1][1::2]) / 2)}
+                          "Y": (xs[-1] + LOAD_WIDTH / 2, sum(pads[len(xs) - 1, -1][1::2]) / 2)}
+
+    def gap_verticals(self):
+        r = self.r
+        first = self.vbn_x + self.vbn_metal2_width() / 2 + r["Mn_b"] + self.metal2 / 2
+        pitch = up(self.metal2 + r["Mn_b"], 0.01)
+        return {net: first + k * pitch for k, net in enumerate(GAP_NETS)}
+
+    def vbn_metal2_width(self):
+        return self.pad
 
     def wiring(self, low, top):
         low_strips, _ = low
         top_strips, _ = top
-        c = self.c
+        c, r = self.c, self.r
         x_low, x_top = LOW_ACTIV_X, TOP_ACTIV_X
-        low_right = x_low + TREE_WIDTH
-        top_right = x_top + TREE_WIDTH
-
-        def ys(table, net):
-            return sorted(table[net])
+        vdd = self.t["rails"]["vdd"]
+        rail_low = vdd - self.t["rails"]["width"] / 2
+        gap = self.gap_verticals()
+        middle_low, middle_top = x_low + TREE_WIDTH / 2, x_top + TREE_WIDTH / 2
 
         # Strips in the lower device column
         for net, y_list in low_strips.items():
             for y in y_list:
-                if net == "n1" and y < self.t["rails"]["vdd"]:
-                    # Keep this strip short: it sits near the VDD rail
+                if net == "n1" and y < vdd:
+                    # Short strip near the VDD rail: a long one would need the wide-line spacing
                     x = LOW_VERTICALS["n1"]
-                    for dx in (-0.17, 0.17):
+                    for dx in (-self.cont_pitch / 2, self.cont_pitch / 2):
                         c.square("Cont", x + dx, y, self.cont)
-                    c.box("Metal1", x - 0.3, y - self.cont / 2, x + 0.3, y + self.cont / 2)
+                    end = self.cont_pitch / 2 + self.cont / 2 + r["M1_c1"]
+                    c.box("Metal1", x - end, y - self.cont / 2, x + end, y + self.cont / 2)
                     continue
                 left = right = None
                 if net == "VSS":
                     left = self.t["pins"]["first_column"] - self.via_end
-                    c.box("Metal1", left, y - self.via_pad / 2, x_low + 0.2, y + self.via_pad / 2)
                     self.via1(self.t["pins"]["first_column"], y, metal2=False)
-                if net in GAP_VERTICALS:
-                    right = GAP_VERTICALS[net] + self.via_end
+                if net in gap:
+                    right = gap[net] + self.via_end
                 if net == "m01":
-                    right = x_top + 0.2
-                self.strip_metal(x_low, low_right, y, left, right)
+                    right = middle_top
+                self.strip_metal(x_low, y, left, right)
 
         # Strips in the top device column
         for net, y_list in top_strips.items():
             for y in y_list:
                 left = None
-                if net in GAP_VERTICALS:
-                    left = GAP_VERTICALS[net] - self.via_end
+                if net in gap:
+                    left = gap[net] - self.via_end
                 if net == "m01":
-                    left = low_right - 0.2
-                self.strip_metal(x_top, top_right, y, left, None)
+                    left = middle_low
+                self.strip_metal(x_top, y, left, None)
 
         # Metal2 verticals over the lower column
         for net, x in LOW_VERTICALS.items():
-            y_list = ys(low_strips, net)
-            for y in y_list:
-                if net == "n1" and y < self.t["rails"]["vdd"]:
-                    # Via pad as close to the VDD rail as Metal1 spacing allows
-                    rail = self.t["rails"]["vdd"] - self.t["rails"]["width"] / 2
-                    y_list = [rail - self.r["M1_b"] - self.via_pad / 2] + y_list[1:]
-                    break
+            y_list = sorted(low_strips[net])
+            if net == "n1":
+                # The lower n1 via sits as close to the VDD rail as Metal1 spacing allows
+                y_list[0] = rail_low - r["M1_b"] - self.via_pad / 2
             for y in y_list:
                 self.via1(x, y)
             self.vertical(x, y_list[0], y_list[-1])
 
         # Metal2 verticals in the gap, joining the two columns
-        for net, x in GAP_VERTICALS.items():
+        for net, x in gap.items():
             y_list = sorted(low_strips[net] + top_strips[net])
             for y in y_list:
                 self.via1(x, y)
             self.vertical(x, y_list[0], y_list[-1])
 
-        # Outputs over the top column, with links to their channel columns
-        first_top = self.t["pins"]["first_column"] + TOP_FIRST_SITE * self.t["pins"]["column_pitch"]
-        pitch = self.t["pins"]["column_pitch"]
-        column_x = {name: first_top + k * pitch for k, name in enumerate(TOP_COLUMNS)}
-        links = {"Y": 2.98, "Y_N": 4.58}
-        for net, x in TOP_VERTICALS.items():
-            y_list = ys(top_strips, net)
-            link = links[net]
-            for y in y_list + [link]:
+        # Outputs over the top column, with Metal1 links to their channel columns
+        column_x = self.top_column_x()
+        below = max(y for y in top_strips["Y_N"] if y < vdd)
+        above = min(y for y in top_strips["Y_N"] if y > vdd)
+        links = {
+            "Y": below + self.cont / 2 + r["M1_e"] + self.via_pad / 2,
+            "Y_N": min(above - self.cont / 2 - r["M1_e"] - self.via_pad / 2, above - self.via - r["V1_b"]),
+        }
+        for net, offset in TOP_VERTICALS.items():
+            x = x_top + offset
+            y_list = sorted(top_strips[net] + [links[net]])
+            for y in y_list:
                 self.via1(x, y)
-            self.vertical(x, min(y_list + [link]), max(y_list + [link]))
+            self.vertical(x, y_list[0], y_list[-1])
             end = column_x[net]
-            c.box("Metal1", x - self.via_end, link - self.via_pad / 2, end + self.via_end, link + self.via_pad / 2)
-            self.via1(end, link, metal2=False)
+            c.box("Metal1", x - self.via_end, links[net] - self.via_pad / 2, end + self.via_end,
+                  links[net] + self.via_pad / 2)
+            self.via1(end, links[net], metal2=False)
 
         # Load ends to the output columns in Metal2
+        half = self.metal2 / 2
         x, y = self.load_ends["Y_N"]
-        self.via1(x, y, metal2=False)
-        c.box("Metal2", column_x["Y_N"] - 0.1, y - 0.1, x + self.via_end, y + 0.1)
+        self.via1(x, y, metal1=False, metal2=False)
+        c.box("Metal2", column_x["Y_N"] - half, y - half, x + self.via_end, y + half)
         x, y = self.load_ends["Y"]
-        self.via1(x, y, metal2=False)
+        self.via1(x, y, metal1=False)
         bottom = self.t["pins"]["edge_clearance"]
-        c.box("Metal2", x - 0.1, bottom, x + 0.1, y + self.via_end)
-        c.box("Metal2", column_x["Y"] - 0.1, bottom, x + 0.1, bottom + 0.2)
+        c.box("Metal2", x - half, bottom, x + half, y)
+        c.box("Metal2", column_x["Y"] - half, bottom, x + half, bottom + self.metal2)
 
     # VBN: Metal3 bars, strap and the via stack onto the tail's poly bar
     def bias_bars(self):
-        c, t = self.c, self.t["vbn"]
+        c, r, t = self.c, self.r, self.t["vbn"]
         half = t["width"] / 2
         for y in t["centres"]:
-            c.box("Metal3", 0, y - half, self.width, y + half)
-            c.box("Metal3_pin", 0, y - half, self.width, y + half)
+            for layer in ("Metal3", "Metal3_pin"):
+                c.box(layer, 0, y - half, self.width, y + half)
             c.text("Metal3_text", "VBN", self.width / 2, y)
-        x = self.vbn_x
-        c.box("Metal3", x - 0.1, t["centres"][0] - half, x + 0.1, t["centres"][1] + half)
-        c.box("Metal3_pin", x - 0.1, t["centres"][0] - half, x + 0.1, t["centres"][1] + half)
-        c.square("Via1", x, VBN_STACK_Y, self.via)
-        c.box("Metal2", x - 0.15, VBN_STACK_Y - 0.26, x + 0.15, VBN_STACK_Y + 0.26)
-        c.square("Via2", x, VBN_STACK_Y, self.via)
+        x, y = self.vbn_x, t["centres"][0]
+        for layer in ("Metal3", "Metal3_pin"):
+            c.box(layer, x - self.metal2 / 2, t["centres"][0] - half, x + self.metal2 / 2, t["centres"][1] + half)
+
+        # Contact, Via1 and Via2 stacked, each metal pad large enough for its area rule
+        c.square("Cont", x, y, self.cont)
+        width = self.cont + 2 * r["M1_c1"]
+        height = up(max(width, r["M1_d"] / width), 0.01)
+        c.box("Metal1", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        c.square("Via1", x, y, self.via)
+        width = self.vbn_metal2_width()
+        height = up(max(width, r["Mn_d"] / width) + 0.01, 0.01)
+        c.box("Metal2", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        c.square("Via2", x, y, r["Vn_a"])
 
     # Via1 sites and labels of one program
     def program(self, program):
@@ -414,8 +436,7 @@ class Body:
             channel = self.low_channel if level in low_levels else self.top_channel
             if column not in channel:
                 raise ValueError(f"{program.name}: {gate} cannot reach column {column}")
-            x = channel[column]
-            self.c.square("Via1", x, self.stubs[gate], self.via)
+            self.c.square("Via1", channel[column], self.stubs[gate], self.via)
         for column in program.tied:
             channel = self.low_channel if column in self.low_channel else self.top_channel
             self.tie_high(channel[column])
@@ -430,4 +451,7 @@ def build(program, rules_path=None, template_path=None):
     body = Body(canvas, rules, template)
     body.draw()
     body.program(program)
+    edge = body.width - body.load_right
+    if edge < rules["rules"]["EXTB_c"] + template["neighbour"]["psd_overhang"]:
+        raise ValueError(f"{program.name}: the load implants end {edge:.3f} um from the cell's side")
     return canvas

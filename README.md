@@ -9,7 +9,7 @@ The universal body is a three-level NMOS current-switching tree on one tail devi
 | Tree devices (14, sg13_lv_nmos) | 4 µm / 0.13 µm |
 | Tail device (gate on VBN) | 8 µm / 0.5 µm, two fingers |
 | Loads | three rppd segments of 0.5 µm by 4.6 µm in series for each output |
-| Cell | 48 sites of `tessera_site`, 23.04 µm by 7.56 µm, 174.18 µm² |
+| Cell | 46 sites of `tessera_site`, 22.08 µm by 7.56 µm, 166.92 µm² |
 
 ## Cells
 
