@@ -6,7 +6,7 @@ python=${PYTHON:-python3}
 missing_apt=()
 
 # Debian packages that the build and tests call
-for pair in "make:make" "git:git" "patch:patch" "rsync:rsync" "ngspice:ngspice" "magic:magic" "netgen:netgen-lvs" "klayout:klayout"; do
+for pair in "make:make" "git:git" "patch:patch" "rsync:rsync" "ngspice:ngspice" "netgen:netgen-lvs" "klayout:klayout"; do
     tool=${pair%%:*}
     package=${pair#*:}
     if ! command -v "$tool" >/dev/null 2>&1; then
@@ -25,21 +25,26 @@ if [ ${#missing_apt[@]} -gt 0 ]; then
 fi
 
 # Python packages that the project imports
-for module in pytest numpy scipy klayout tomllib; do
+for module in pytest klayout tomllib; do
     if ! "$python" -c "import ${module}" >/dev/null 2>&1; then
         case $module in
             tomllib) echo "setup: $python has no tomllib; Python 3.11 or newer is needed" >&2; exit 1 ;;
             *) echo "setup: installing $module from PyPI"
-               "$python" -m pip install --quiet --no-cache-dir --disable-pip-version-check "$module" ;;
+               # A Debian Python refuses plain pip installs; its own flag then allows them
+               "$python" -m pip install --quiet --no-cache-dir --disable-pip-version-check "$module" ||
+                   "$python" -m pip install --quiet --no-cache-dir --disable-pip-version-check \
+                       --break-system-packages "$module" ;;
         esac
     fi
 done
 
-# The sign-off command comes with the machine and cannot be installed from a registry
-if ! command -v signoff >/dev/null 2>&1; then
-    echo "setup: the signoff command is missing; the project's sign-off needs it" >&2
-    exit 1
-fi
+# Magic and the sign-off command come with the machine; Debian serves neither
+for tool in magic signoff; do
+    if ! command -v "$tool" >/dev/null 2>&1; then
+        echo "setup: $tool is missing and no package registry here serves it" >&2
+        exit 1
+    fi
+done
 if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then
     echo "setup: PDK_ROOT must point at a folder holding ihp-sg13g2" >&2
     exit 1
