@@ -2,17 +2,21 @@ Design review findings
 ======================
 
 The table below holds every finding of the design review of the plan
-(rows R1 to R9) and every case of the second review of the plan (rows S1
-to S6), with the change each one made and the test or run that must cover
-it. The six cases of the second review were found by reading the plan and
-the specification, and none of them has been simulated. In the first stage
-the only tests that exist are the rule table test, the XOR test that
-compares every layer but Via1 between tessera_buf_1 and tessera_mux2_1, and
+(rows R1 to R9) and every case of the second review of the plan, which
+reached the project as the issue "Cases from a second review of the plan"
+(rows S1 to S6), with the change each one made and the test or run that
+must cover it. The six cases of the second review were found by reading the
+plan and the specification; their figures are the review's own, and none
+of them has been simulated here. In the first stage the tests that exist
+are the rule table test, the tests of the Via1 programs, the LEF writer and
+the body drawing, the XOR test that compares every layer but Via1 between
+tessera_buf_1 and tessera_mux2_1, the stage times that CI prints, and
 ``signoff run`` on those two cells (drc, abutment, lvs, pex, lef and
 original, with one planted fault, a dropped programming via in
-tessera_mux2_1, which lvs must catch). None of these covers a row below, so
-every covering test is still to be built and stands in the sign-off pending
-list. When you build a part, its rows tell you which test must come with it.
+tessera_mux2_1, which lvs must catch). Of these only the stage times cover
+a row below (R7, in part). Every other covering test is still to be built
+and stands in the pending list of sign-off. When you build a part, its rows
+tell you which test must come with it.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +116,8 @@ list. When you build a part, its rows tell you which test must come with it.
        runs times measured seconds per run. CI prints the time of every
        stage, and the whole run is timed once on two cores.
      - Stage times printed by CI, and the run timed on two cores
-     - Not built yet, on the sign-off pending list
+     - Stage times exist; the budgets of characterisation and of the
+       routed block wait for those stages
    * - R8
      - Bias fixture current counted as cell leakage
      - A fixture that feeds the bias cell from the cell's VDD adds at least

@@ -10,11 +10,20 @@ from pathlib import Path
 import klayout.db as db
 
 RULES_PATH = Path(__file__).resolve().parent.parent / "tech" / "rules.toml"
+TEMPLATE_PATH = Path(__file__).resolve().parent.parent / "tech" / "template.toml"
+
+
+def load_frame(template_path=TEMPLATE_PATH):
+    try:
+        with open(template_path, "rb") as handle:
+            frame = tomllib.load(handle)["frame"]
+        return frame["site"], Fraction(str(frame["site_width"])), Fraction(str(frame["height"]))
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise RuntimeError(f"{template_path}: cannot load the [frame] table ({error!r})") from error
+
 
 METALS = ("Metal1", "Metal2", "Metal3")
-SITE_NAME = "tessera_site"
-SITE_WIDTH = Fraction("0.48")
-CELL_HEIGHT = Fraction("7.56")
+SITE_NAME, SITE_WIDTH, CELL_HEIGHT = load_frame()
 GDS_MAGIC = b"\x00\x06\x00\x02"
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 

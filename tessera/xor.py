@@ -7,8 +7,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-# Via1 is the programming layer; text layers carry the port names
-SKIPPED = {(19, 0)}
+from tessera.layout.draw import load_tables
+
+# Via1 is the programming layer; text layers carry the port names and hold no polygons
+SKIPPED = {tuple(load_tables()[0]["layers"]["Via1"])}
 
 
 class CompareError(Exception):
@@ -47,6 +49,9 @@ def differences(first, second, skipped=SKIPPED):
     if layout_a.dbu != layout_b.dbu:
         raise CompareError(f"{first} and {second} have different database units")
     shapes_a, shapes_b = polygons(layout_a, cell_a), polygons(layout_b, cell_b)
+    for path, shapes in ((first, shapes_a), (second, shapes_b)):
+        if not shapes:
+            raise CompareError(f"{path}: no polygons to compare")
     found = []
     for layer in sorted(set(shapes_a) | set(shapes_b)):
         if layer in skipped:

@@ -4,7 +4,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from tessera.layout.body import SITES, build
+from tessera.layout.body import SITES, build, side_clearance
+from tessera.layout.draw import Canvas, load_tables
 from tessera.programs import program
 
 
@@ -47,3 +48,33 @@ def test_column_out_of_reach_fails():
     with pytest.raises(ValueError, match="cannot reach"):
         build(bad)
     assert program("tessera_buf_1").gates["bot.0"] == "HI"
+
+
+def test_side_clearance_limit():
+    rules, template = load_tables()
+    least = rules["rules"]["EXTB_c"] + template["neighbour"]["psd_overhang"]
+    width = 22.08
+    assert side_clearance(width, width - least, rules, template) is None
+    assert side_clearance(width, width - least + 0.005, rules, template) is not None
+
+
+def test_canvas_refuses_empty_and_off_grid_boxes():
+    canvas = Canvas("probe", {"Metal1": [8, 0]}, 0.005)
+    canvas.box("Metal1", 0, 0, 0.16, 0.16)
+    with pytest.raises(ValueError, match="empty"):
+        canvas.box("Metal1", 0.2, 0, 0.2, 0.16)
+    with pytest.raises(ValueError, match="grid"):
+        canvas.box("Metal1", 0, 0, 0.163, 0.16)
+
+
+def test_tables_missing_or_garbled(tmp_path):
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[frame\nheight = ")
+    lacking = tmp_path / "lacking.toml"
+    lacking.write_text("[frame]\nheight = 7.56\n")
+    with pytest.raises(ValueError, match="cannot read"):
+        load_tables(template_path=tmp_path / "absent.toml")
+    with pytest.raises(ValueError, match="cannot read"):
+        load_tables(template_path=garbled)
+    with pytest.raises(ValueError, match=r"no \[rails\]"):
+        load_tables(template_path=lacking)

@@ -95,3 +95,11 @@ def test_missing_garbled_and_ambiguous_inputs_fail(tmp_path):
         differences(good, two)
     with pytest.raises(CompareError):
         compare_all([good])
+
+
+def test_cell_without_polygons_fails(tmp_path):
+    good = write_cell(tmp_path / "good.gds", [((8, 0), (0, 0, 1000, 1000))])
+    empty = write_cell(tmp_path / "empty.gds", [])
+    for first, second in ((good, empty), (empty, good)):
+        with pytest.raises(CompareError, match="no polygons"):
+            differences(first, second)

@@ -7,7 +7,8 @@ from tessera.layout.draw import Canvas, load_tables
 
 SITES = 46
 
-# Tree and tail devices, in um
+# Tree and tail devices, in um; the tail's two fingers share the bottom pair's Activ, so each is
+# as wide as a tree device
 TREE_WIDTH = 4.0
 TREE_LENGTH = 0.13
 TAIL_LENGTH = 0.5
@@ -33,8 +34,8 @@ TOP_VERTICALS = {"Y": 0.48, "Y_N": 0.96}
 GAP_NETS = ["m10", "m11", "m00"]
 
 
-def up(value, step=0.005):
-    return math.ceil(round(value / step, 6)) * step
+def up(value, step):
+    return round(math.ceil(round(value / step, 6)) * step, 6)
 
 
 @dataclass(frozen=True)
@@ -60,6 +61,8 @@ class Body:
         self.height = template["frame"]["height"]
         self.width = SITES * template["frame"]["site_width"]
         self.stubs = {}
+        # Sizes that are centred on a line are rounded to twice the grid
+        self.step = 2 * r["grid"]
 
         # Derived sizes
         self.via = r["V1_a"]
@@ -134,7 +137,7 @@ class Body:
     def strip_metal(self, x1, y, left=None, right=None):
         x2 = x1 + TREE_WIDTH
         span = x2 - x1 - 2 * self.strip_margin
-        count = int((span - self.cont) / self.cont_pitch) + 1
+        count = int(round((span - self.cont) / self.cont_pitch, 6)) + 1
         used = self.cont + (count - 1) * self.cont_pitch
         start = x1 + self.strip_margin + (span - used) / 2 + self.cont / 2
         for k in range(count):
@@ -268,7 +271,7 @@ class Body:
         head = r["Rppd_c"] + self.cont + r["Cnt_d"]
         inset = r["Cnt_d"] - r["M1_c1"]
         pitch = LOAD_WIDTH + max(r["Gat_b"], r["M1_b"] - 2 * inset)
-        start = up(self.top_column_x()[TOP_COLUMNS[-1]] + self.via_end + r["M1_b"] - inset)
+        start = up(self.top_column_x()[TOP_COLUMNS[-1]] + self.via_end + r["M1_b"] - inset, r["grid"])
         xs = [start + k * pitch for k in range(2 * LOAD_SEGMENTS)]
         left, right = xs[0], xs[-1] + LOAD_WIDTH
         implant = head + r["Rppd_b"]
@@ -311,7 +314,7 @@ class Body:
     def gap_verticals(self):
         r = self.r
         first = self.vbn_x + self.vbn_metal2_width() / 2 + r["Mn_b"] + self.metal2 / 2
-        pitch = up(self.metal2 + r["Mn_b"], 0.01)
+        pitch = up(self.metal2 + r["Mn_b"], self.step)
         return {net: first + k * pitch for k, net in enumerate(GAP_NETS)}
 
     def vbn_metal2_width(self):
@@ -420,11 +423,11 @@ class Body:
         # Contact, Via1 and Via2 stacked, each metal pad large enough for its area rule
         c.square("Cont", x, y, self.cont)
         width = self.cont + 2 * r["M1_c1"]
-        height = up(max(width, r["M1_d"] / width), 0.01)
+        height = up(max(width, r["M1_d"] / width), self.step)
         c.box("Metal1", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
         c.square("Via1", x, y, self.via)
         width = self.vbn_metal2_width()
-        height = up(max(width, r["Mn_d"] / width) + 0.01, 0.01)
+        height = up(max(width, r["Mn_d"] / width), self.step)
         c.box("Metal2", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
         c.square("Via2", x, y, r["Vn_a"])
 
@@ -445,13 +448,22 @@ class Body:
             self.c.text("Metal2_text", port, channel[column], self.t["rails"]["vdd"])
 
 
+def side_clearance(width, load_right, rules, template):
+    """Problem text when the load implants come too near a kit neighbour's pSD, else None."""
+    edge = round(width - load_right, 6)
+    least = round(rules["rules"]["EXTB_c"] + template["neighbour"]["psd_overhang"], 6)
+    if edge < least:
+        return f"the load implants end {edge:.3f} um from the cell's side, under {least:.3f} um"
+    return None
+
+
 def build(program, rules_path=None, template_path=None):
     rules, template = load_tables(rules_path, template_path)
-    canvas = Canvas(program.name, rules["layers"])
+    canvas = Canvas(program.name, rules["layers"], rules["rules"]["grid"])
     body = Body(canvas, rules, template)
     body.draw()
     body.program(program)
-    edge = body.width - body.load_right
-    if edge < rules["rules"]["EXTB_c"] + template["neighbour"]["psd_overhang"]:
-        raise ValueError(f"{program.name}: the load implants end {edge:.3f} um from the cell's side")
+    problem = side_clearance(body.width, body.load_right, rules, template)
+    if problem:
+        raise ValueError(f"{program.name}: {problem}")
     return canvas

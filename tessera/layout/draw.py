@@ -11,24 +11,33 @@ ROOT = Path(__file__).resolve().parents[2]
 def load_tables(rules_path=None, template_path=None):
     rules_path = Path(rules_path or ROOT / "tech" / "rules.toml")
     template_path = Path(template_path or ROOT / "tech" / "template.toml")
-    with open(rules_path, "rb") as handle:
-        rules = tomllib.load(handle)
-    with open(template_path, "rb") as handle:
-        template = tomllib.load(handle)
-    for table in ("layers", "rules"):
-        if table not in rules:
-            raise ValueError(f"{rules_path} has no [{table}] table")
-    return rules, template
+    tables = []
+    for path, needed in ((rules_path, ("layers", "rules")), (template_path, ("frame", "rails", "taps", "pins", "vbn"))):
+        try:
+            with open(path, "rb") as handle:
+                table = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise ValueError(f"cannot read {path}: {error}") from error
+        for name in needed:
+            if name not in table:
+                raise ValueError(f"{path} has no [{name}] table")
+        tables.append(table)
+    return tuple(tables)
 
 
-def nm(value):
-    return int(round(value * 1000))
+def nm(value, grid_nm=1):
+    exact = value * 1000
+    whole = int(round(exact))
+    if abs(exact - whole) > 1e-6 or whole % grid_nm:
+        raise ValueError(f"{value} um is off the {grid_nm} nm grid")
+    return whole
 
 
 class Canvas:
     """One cell of a layout, drawn in um."""
 
-    def __init__(self, name, layers):
+    def __init__(self, name, layers, grid=0.001):
+        self.grid_nm = int(round(grid * 1000))
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
@@ -37,14 +46,15 @@ class Canvas:
     def box(self, layer, x1, y1, x2, y2):
         if x2 <= x1 or y2 <= y1:
             raise ValueError(f"empty {layer} box ({x1}, {y1}; {x2}, {y2})")
-        self.cell.shapes(self.layers[layer]).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
+        grid = self.grid_nm
+        self.cell.shapes(self.layers[layer]).insert(db.Box(nm(x1, grid), nm(y1, grid), nm(x2, grid), nm(y2, grid)))
 
     def square(self, layer, x, y, size):
         half = size / 2
         self.box(layer, x - half, y - half, x + half, y + half)
 
     def text(self, layer, string, x, y):
-        self.cell.shapes(self.layers[layer]).insert(db.Text(string, db.Trans(db.Point(nm(x), nm(y)))))
+        self.cell.shapes(self.layers[layer]).insert(db.Text(string, db.Trans(db.Point(nm(x, self.grid_nm), nm(y, self.grid_nm)))))
 
     def region(self, layer):
         return db.Region(self.cell.shapes(self.layers[layer]))

@@ -15,8 +15,8 @@ The universal body is a three-level NMOS current-switching tree on one tail devi
 
 | Cell | Function | Status |
 |---|---|---|
-| tessera_buf_1 | Y = A | drawn, signed off in drc, abutment, lvs, pex, lef and original |
-| tessera_mux2_1 | Y = S ? A1 : A0 | drawn, signed off in drc, abutment, lvs, pex, lef and original |
+| tessera_buf_1 | Y = A | drawn; passes drc, abutment, lvs, pex, lef and original |
+| tessera_mux2_1 | Y = S ? A1 : A0 | drawn; passes drc, abutment, lvs, pex, lef and original |
 | tessera_bias_1, tessera_and2_1, tessera_xor2_1, tessera_maj3_1, tessera_ao21_1, tessera_latch_1, tessera_dff_1, tessera_dffr_1, tessera_tocml_1, tessera_tocmos_1 | see the plan | not built yet, listed in `signoff/pending` |
 
 The cell area is the figure of `signoff run signoff/tessera.toml` (tessera_buf_1.area_um2). Every cell port is a Metal2 column, except VBN (Metal3 bars), VDD and VSS (Metal1 rails).
@@ -33,7 +33,7 @@ The layout holds two programming channels of Metal2 columns at the site pitch. E
 
 HI is tied to the VDD rail (device on) and LO to both VSS rails (device off). A level that a function does not use is tied so that the current takes branch 0, and pairs that no current can reach have both gates on LO. A column that no port uses is tied to the VDD rail by one Via1, so no metal floats. Port names are text labels on the columns. The pin markers are the same on every column of every cell, so two programmed cells differ in Via1 alone, which `tests/test_xor.py` checks on every pair.
 
-The floorplan from left to right is the lower-level channel (six columns), the bottom and middle pairs with the tail, the top pairs, the top-level channel (eight columns) and the load resistors. No diffusion lies near the side edges, where a kit neighbour's NWell and pSD reach into the cell. All figures of the frame are in `tech/template.toml`, and every spacing, width and enclosure that the layout scripts use is in `tech/rules.toml` under the kit deck's rule names.
+The floorplan from left to right is the lower-level channel (six columns), the bottom and middle pairs with the tail, the top pairs, the top-level channel (eight columns) and the load resistors. No device diffusion lies near the side edges, where a kit neighbour's NWell and pSD reach into the cell; only the substrate tap strips under the VSS rails run the full width, as in the kit's cells. All figures of the frame are in `tech/template.toml`, and every spacing, width and enclosure that the layout scripts use is in `tech/rules.toml` under the kit deck's rule names.
 
 ## Set-up and use
 
