@@ -313,12 +313,9 @@ class Body:
 
     def gap_verticals(self):
         r = self.r
-        first = self.vbn_x + self.vbn_metal2_width() / 2 + r["Mn_b"] + self.metal2 / 2
+        first = self.vbn_x + self.pad / 2 + r["Mn_b"] + self.metal2 / 2
         pitch = up(self.metal2 + r["Mn_b"], self.step)
         return {net: first + k * pitch for k, net in enumerate(GAP_NETS)}
-
-    def vbn_metal2_width(self):
-        return self.pad
 
     def wiring(self, low, top):
         low_strips, _ = low
@@ -426,7 +423,7 @@ class Body:
         height = up(max(width, r["M1_d"] / width), self.step)
         c.box("Metal1", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
         c.square("Via1", x, y, self.via)
-        width = self.vbn_metal2_width()
+        width = self.pad
         height = up(max(width, r["Mn_d"] / width), self.step)
         c.box("Metal2", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
         c.square("Via2", x, y, r["Vn_a"])
