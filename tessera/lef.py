@@ -9,6 +9,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from tessera.tech import TechError, load_rules
+
 RULES_PATH = Path(__file__).resolve().parent.parent / "tech" / "rules.toml"
 TEMPLATE_PATH = Path(__file__).resolve().parent.parent / "tech" / "template.toml"
 
@@ -41,23 +43,17 @@ class LefError(Exception):
 
 def load_layers(rules_path=RULES_PATH):
     try:
-        with open(rules_path, "rb") as handle:
-            table = tomllib.load(handle)["layers"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise LefError(f"{rules_path}: cannot load the [layers] table ({error!r})") from error
-    if not isinstance(table, dict):
-        raise LefError(f"{rules_path}: layers is not a table")
+        table = load_rules(rules_path).layers
+    except TechError as error:
+        raise LefError(f"{rules_path}: cannot load the layer table ({error})") from error
 
     names = ["prBoundary"]
     for metal in METALS:
         names += [metal, f"{metal}_pin", f"{metal}_text"]
-    layers = {}
-    for name in names:
-        entry = table.get(name)
-        if not (isinstance(entry, list) and len(entry) == 2 and all(isinstance(v, int) for v in entry)):
-            raise LefError(f"{rules_path}: layer {name} is missing or is not [layer, datatype]")
-        layers[name] = tuple(entry)
-    return layers
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise LefError(f"{rules_path}: layer {missing[0]} is missing")
+    return {name: table[name] for name in names}
 
 
 class Cell:

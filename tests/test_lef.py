@@ -518,15 +518,16 @@ def test_layer_table(tmp_path):
 
     flat = tmp_path / "flat.toml"
     flat.write_text("layers = 5\n")
-    with pytest.raises(LefError, match="not a table"):
+    with pytest.raises(LefError, match=r"no \[layers\] table"):
         load_layers(flat)
 
+    full = (ROOT / "tech" / "rules.toml").read_text()
     partial = tmp_path / "partial.toml"
-    partial.write_text("[layers]\nMetal1 = [8, 0]\nprBoundary = [189, 4]\n")
+    partial.write_text(full.replace("Metal1_pin = [8, 2]\n", ""))
     with pytest.raises(LefError, match="Metal1_pin is missing"):
         load_layers(partial)
 
     wrong = tmp_path / "wrong.toml"
-    wrong.write_text((ROOT / "tech" / "rules.toml").read_text().replace("Metal2 = [10, 0]", "Metal2 = 10"))
-    with pytest.raises(LefError, match="Metal2 is missing"):
+    wrong.write_text(full.replace("Metal2 = [10, 0]", "Metal2 = 10"))
+    with pytest.raises(LefError, match="layer Metal2 .* is not"):
         load_layers(wrong)

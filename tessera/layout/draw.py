@@ -5,24 +5,23 @@ from pathlib import Path
 
 import klayout.db as db
 
+from tessera.tech import load_rules
+
 ROOT = Path(__file__).resolve().parents[2]
 
 
 def load_tables(rules_path=None, template_path=None):
-    rules_path = Path(rules_path or ROOT / "tech" / "rules.toml")
+    rules = load_rules(rules_path or ROOT / "tech" / "rules.toml")
     template_path = Path(template_path or ROOT / "tech" / "template.toml")
-    tables = []
-    for path, needed in ((rules_path, ("layers", "rules")), (template_path, ("frame", "rails", "taps", "pins", "vbn"))):
-        try:
-            with open(path, "rb") as handle:
-                table = tomllib.load(handle)
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise ValueError(f"cannot read {path}: {error}") from error
-        for name in needed:
-            if name not in table:
-                raise ValueError(f"{path} has no [{name}] table")
-        tables.append(table)
-    return tuple(tables)
+    try:
+        with open(template_path, "rb") as handle:
+            template = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"cannot read {template_path}: {error}") from error
+    for name in ("frame", "rails", "taps", "pins", "vbn"):
+        if name not in template:
+            raise ValueError(f"{template_path} has no [{name}] table")
+    return {"layers": dict(rules.layers), "rules": dict(rules.rules)}, template
 
 
 def nm(value, grid_nm=1):
