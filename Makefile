@@ -1,11 +1,15 @@
 # tessera-cml build and test
 
-PYTHON ?= python3
+BASE_PYTHON ?= python3
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
 STAGE = bash scripts/stage.sh
-CELLS_GDS = build/gds/tessera_buf_1.gds build/gds/tessera_mux2_1.gds
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup gds lef views refresh test unit signoff pending clean
+# Drawn cells come from the cell table, read once the environment exists
+DRAWN_GDS = $(shell $(PYTHON) -m tessera.cells drawn --format build/gds/{cell}.gds)
+
+.PHONY: all setup gds cdl lef views refresh test unit floating signoff pending clean
 
 all: setup views
 
@@ -13,25 +17,32 @@ setup: build/.setup
 
 build/.setup: scripts/setup.sh
 	@mkdir -p build
-	@$(STAGE) setup env PYTHON=$(PYTHON) bash scripts/setup.sh
+	@$(STAGE) setup env BASE_PYTHON=$(BASE_PYTHON) VENV=$(VENV) bash scripts/setup.sh
 	@touch $@
 
-views: gds lef
+views: gds cdl lef
 
 gds: setup
 	@$(STAGE) layout $(PYTHON) -m tessera.layout --out build/gds
 
+cdl: setup
+	@$(STAGE) schematic $(PYTHON) -m tessera.schematic --out build/cdl
+
 lef: gds
-	@$(STAGE) lef $(PYTHON) -m tessera.lef -o build/lef/tessera_cml.lef $(CELLS_GDS)
+	@$(STAGE) lef $(PYTHON) -m tessera.lef -o build/lef/tessera_cml.lef $(DRAWN_GDS)
 
 # Copy generated views over their committed copies
-refresh: lef
+refresh: lef cdl
 	cp build/lef/tessera_cml.lef lef/tessera_cml.lef
+	cp build/cdl/*.cdl cdl/
 
-test: all unit signoff pending
+test: all unit floating pending signoff
 
 unit: setup
-	@$(STAGE) unit-tests $(PYTHON) -m pytest -q tests
+	@$(STAGE) unit-tests $(PYTHON) -m pytest -v tests
+
+floating: gds
+	@$(STAGE) floating-metal $(PYTHON) -m tessera.floating $(DRAWN_GDS)
 
 signoff: views
 	@$(STAGE) signoff signoff run signoff/tessera.toml

@@ -1,22 +1,11 @@
 Design review findings
 ======================
 
-The table below holds every finding of the design review of the plan
-(rows R1 to R9) and every case of the second review of the plan, which
-reached the project as the issue "Cases from a second review of the plan"
-(rows S1 to S6), with the change each one made and the test or run that
-must cover it. The six cases of the second review were found by reading the
-plan and the specification; their figures are the review's own, and none
-of them has been simulated here. In the first stage the tests that exist
-are the rule table test, the tests of the Via1 programs, the LEF writer and
-the body drawing, the XOR test that compares every layer but Via1 between
-tessera_buf_1 and tessera_mux2_1, the stage times that CI prints, and
-``signoff run`` on those two cells (drc, abutment, lvs, pex, lef and
-original, with one planted fault, a dropped programming via in
-tessera_mux2_1, which lvs must catch). Of these only the stage times cover
-a row below (R7, in part). Every other covering test is still to be built
-and stands in the pending list of sign-off. When you build a part, its rows
-tell you which test must come with it.
+Each row gives a failure case, its fix and the test or run that covers it.
+Rows R1 to R9 come from the review of the plan, S1 to S6 from the second
+review of the plan, and R10 to R15 from the review of the first drawn body.
+The figures of the S rows are the review's own and were not simulated here.
+A covering test that is not built yet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -36,9 +25,10 @@ tell you which test must come with it.
        0.221 V. A chain of bottom-level inputs decays.
      - high
      - The steering rule sizes the tree. The body is drawn with 4 µm tree
-       devices, an 8/0.5 µm tail and rppd loads, the sizes for which the
-       plan's probe run gave 0.277 V at worst. Two cascaded two-level
-       stages are the fallback.
+       devices, an 8/0.5 µm tail and rppd loads. The 0.277 V that the
+       plan's probe gave for these sizes was VDD less the lower output.
+       The differential swing of the same vector is 0.242 V at ss 125 °C,
+       under the 0.25 V of the rule (R10), so the body is reopened there.
      - Steering bench, and signoff's logic check at the stated levels
      - Not built yet, on the sign-off pending list
    * - R2
@@ -213,3 +203,76 @@ tell you which test must come with it.
        time as bias.start_us.
      - Start-up bench at 1 and 256 cells
      - Not built yet, on the sign-off pending list
+   * - R10
+     - The steering figure ignored the droop of the higher output
+     - The probe printed VDD less the lower output, 0.277 V at ss 125 °C.
+       Leakage pulls the higher output down by 0.035 V, so the three-level
+       worst vector (bottom input deciding) swings 0.242 V differentially.
+       tessera_maj3_1 on the drawn body gives 0.242 V at res_wcs and
+       0.231 V at res_bcs.
+     - high
+     - The steering rule and the row worst_vector_swing are on
+       \|Y − Y_N\|, and the row high_level holds the higher output within
+       0.05 V of VDD. Two fixes are compared on extracted layout: top and
+       middle pairs of 6 µm with 1 kΩ under the tail and a 0.33 V swing, or
+       two cascaded two-level stages.
+     - Steering bench (worst_vector_swing, high_level) at every corner,
+       temperature and bias error
+     - Not built yet, on the sign-off pending list
+   * - R11
+     - The tail moves 20 % to 32 % for 25 mV of bias or VSS error
+     - 10 mV of VBN ripple or VSS drop costs 14 mV to 17 mV of swing at
+       ss 125 °C and 38 mV at −40 °C. tessera_mux2_1 falls to 0.249 V at
+       −10 mV, and 256 cells draw 10 mA through the VSS rails.
+     - high
+     - worst_vector_swing, high_level and tail_headroom hold at
+       vbn_error_mv of −10, 0 and +10, bias_ripple is 5 mV at most, and the
+       bias scheme keeps ripple and VSS drop inside 10 mV. The bias is
+       replica-regulated, never a fixed current.
+     - Steering and headroom benches with vbn_error_mv, and the bias
+       bench for ripple
+     - Not built yet, on the sign-off pending list
+   * - R12
+     - Narrow top pairs lose the latch's hold
+     - With GATE off at ss 125 °C and D against Q, 2 µm top pairs let Q
+       fall from 0.306 V to −0.306 V within 12 ns. 3 µm pairs hold only
+       0.241 V at res_bcs.
+     - high
+     - The top level is not narrowed for speed, and the hold vector joins
+       the steering bench. tessera_latch_1 is drawn as a program of the
+       body so that the bench measures its extracted netlist.
+     - Hold vector of the steering bench, and signoff's logic check of
+       tessera_latch_1
+     - Not built yet, on the sign-off pending list
+   * - R13
+     - The speed budget missed the middle-level arc
+     - The worst tessera_mux2_1 arc is S on the middle level, 1.24 to 1.34
+       times the top-level arc, so the plan's capacitance budget gave about
+       1.08 times sg13g2_mux2_1, not 1.0.
+     - high
+     - The row mux2_speed bounds the worst arc of every input at 1.5 times
+       sg13g2_mux2_1 at a fanout of one, with 1.0 at fanouts of one and four
+       as a goal (mux2_speed_goal).
+     - Speed bench with tessera_mux2_1 and sg13g2_mux2_1 in one deck
+     - Not built yet, on the sign-off pending list
+   * - R14
+     - The area rows measure the wrong box (claim found wrong)
+     - The claim was that signoff's area figure is the prBoundary area, so
+       a limit for the bounding box passes two sites too many.
+     - wrong
+     - None needed. The figure of a specification row is the bounding box
+       (46 sites are 22.22 µm by 8.00 µm with the tap pSD and the rail
+       halves), and the rows body_area and body_area_goal are written in
+       those terms.
+     - signoff's spec check of body_area on tessera_mux2_1
+     - Exists: the row is measured in every sign-off run
+   * - R15
+     - Output columns over the loads short two stubs
+     - In the compact sketch the hold-gate stubs at y = 1.285 µm and
+       6.275 µm cross the load-head Metal1 (1.07 µm to 1.33 µm and 6.23 µm
+       to 6.49 µm).
+     - low
+     - The compact body moves the load heads or jogs the stubs before it
+       puts the outputs over the loads.
+     - drc and lvs of the compact body
+     - Not built yet: the compact body is not drawn

@@ -383,18 +383,3 @@ def evaluate(program, values):
     pair = 2 * branch + side
     return steer(program, f"top{pair}", (f"top{pair}.neg", f"top{pair}.pos"), values)
 
-
-CELLS = {
-    definition.name: definition
-    for definition in (
-        Definition("tessera_buf_1", "A", inputs=("A",), top=("A",)),
-        Definition("tessera_mux2_1", "S ? A1 : A0", inputs=("A0", "A1", "S"),
-                   top=("A0", "A1"), middle="S"),
-    )
-}
-
-
-def program(name):
-    if name not in CELLS:
-        raise KeyError(f"no cell {name} in the product table")
-    return derive(CELLS[name])

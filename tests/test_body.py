@@ -4,9 +4,10 @@ from types import SimpleNamespace
 
 import pytest
 
-from tessera.layout.body import SITES, build, side_clearance
+from tessera.cells import program
+from tessera.layout.body import SITES, build
 from tessera.layout.draw import Canvas, load_tables
-from tessera.programs import program
+from tessera.layout.frame import side_clearance
 
 
 def labels(canvas, layer=(10, 25)):

@@ -8,13 +8,25 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from tessera.lef import CELL_HEIGHT, SITE_NAME, SITE_WIDTH, LefError, load_layers, write_lef
+from tessera import cells, lef
+from tessera.lef import CELL_HEIGHT, SITE_NAME, SITE_WIDTH, LefError, load_layers
 
 ROOT = Path(__file__).resolve().parent.parent
 EXPECTED = ROOT / "tests" / "cases" / "lef_fake" / "expected.lef"
 SITE_LEF = ROOT / "lef" / "tessera_site.lef"
 LAYERS = tomllib.loads((ROOT / "tech" / "rules.toml").read_text())["layers"]
 METALS = ("Metal1", "Metal2", "Metal3")
+
+
+# Give the made-up cells of these tests directions by pin name, as the cell table would
+def named_directions(cell):
+    special = {"VDD": "power", "VSS": "ground", "VBN": "bias"}
+    outputs = ("Y", "Y_N", "Q", "Q_N")
+    return {pin: special.get(pin, "output" if pin in outputs else "input") for pin in cell.pins}
+
+
+def write_lef(gds_paths, out_path):
+    return lef.write_lef(gds_paths, out_path, named_directions)
 
 
 def add_box(layout, cell, name, x1, y1, x2, y2):
@@ -285,24 +297,58 @@ def test_site_multiples_pass(tmp_path, width):
     assert f"  SIZE {width:g} BY 7.56 ;" in (tmp_path / "out.lef").read_text()
 
 
+def test_expected_abstract(tmp_path):
+    write_lef([fake_gds(tmp_path)], tmp_path / "out.lef")
+    assert (tmp_path / "out.lef").read_text() == EXPECTED.read_text()
+
+
 def test_cli(tmp_path):
-    print("running the command line on a good and a bad cell")
+    print("running the command line on a drawn cell and on a bad one")
+    gds = tmp_path / "tessera_buf_1.gds"
+    cells.draw("tessera_buf_1").write(gds)
     output = tmp_path / "lef" / "cells.lef"
-    command = [sys.executable, "-m", "tessera.lef", "-o", str(output), str(fake_gds(tmp_path))]
+    command = [sys.executable, "-m", "tessera.lef", "-o", str(output), str(gds)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert output.read_text() == EXPECTED.read_text()
+    lines = output.read_text().splitlines()
+    for pin, direction in (("A_N", "INPUT"), ("Y", "OUTPUT"), ("VBN", "INPUT"), ("VSS", "INOUT")):
+        assert lines[lines.index(f"  PIN {pin}") + 1] == f"    DIRECTION {direction} ;"
 
     bad = tmp_path / "bad"
     bad.mkdir()
-    layout, _ = fake_layout(boundary=False)
+    layout, _ = fake_layout(name="tessera_buf_1", boundary=False)
     output = tmp_path / "bad.lef"
     command = [sys.executable, "-m", "tessera.lef", "-o", str(output),
-               str(save(layout, bad / "tessera_fake_1.gds"))]
+               str(save(layout, bad / "tessera_buf_1.gds"))]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "prBoundary" in result.stderr
     assert not output.exists()
+
+
+def test_directions_come_from_the_cell_table(tmp_path):
+    print("a cell outside the table, and cells whose pins differ from it, must fail")
+    with pytest.raises(LefError, match="no cell tessera_fake_1 in the cell table"):
+        lef.write_lef([fake_gds(tmp_path)], tmp_path / "out.lef")
+
+    # Drop a pin of the table
+    layout, top = fake_layout(name="tessera_buf_1")
+    add_pin(layout, top, "Metal2", 0.4, 1.0, 0.6, 3.0, "A")
+    path = save(layout, tmp_path / "tessera_buf_1.gds")
+    with pytest.raises(LefError, match=r"not drawn: \['A_N', 'VBN', 'Y', 'Y_N'\]"):
+        lef.write_lef([path], tmp_path / "out.lef")
+
+    # Add a pin the table does not have
+    full = tmp_path / "full"
+    full.mkdir()
+    cells.draw("tessera_buf_1").write(full / "tessera_buf_1.gds")
+    layout = db.Layout()
+    layout.read(str(full / "tessera_buf_1.gds"))
+    top = layout.top_cell()
+    add_pin(layout, top, "Metal2", 0.0, 1.0, 0.2, 1.4, "B")
+    path = save(layout, full / "tessera_buf_1.gds")
+    with pytest.raises(LefError, match=r"not in the table: \['B'\]"):
+        lef.write_lef([path], tmp_path / "out.lef")
 
 
 def test_cli_without_files(tmp_path):

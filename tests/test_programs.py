@@ -4,8 +4,8 @@ import itertools
 
 import pytest
 
-from tessera import programs
-from tessera.programs import CELLS, GATES, Definition, Program, derive, evaluate
+from tessera import cells, programs
+from tessera.programs import GATES, Definition, Program, derive, evaluate
 
 MUX2_GATES = {
     "bot.0": "HI", "bot.1": "LO",
@@ -31,6 +31,11 @@ BUF_GATES = {
 PRODUCT = {
     "tessera_buf_1": lambda A: A,
     "tessera_mux2_1": lambda A0, A1, S: A1 if S else A0,
+    "tessera_and2_1": lambda A, B: int(A and B),
+    "tessera_xor2_1": lambda A, B: int(A != B),
+    "tessera_maj3_1": lambda A, B, C: int(A + B + C >= 2),
+    "tessera_ao21_1": lambda A1, A2, B1: int((A1 and A2) or B1),
+    "tessera_latch_1": lambda D, GATE, Q: D if GATE else Q,
 }
 
 EXTRA = [
@@ -68,7 +73,8 @@ def vectors(names):
 
 def all_programs():
     for name, reference in PRODUCT.items():
-        yield programs.program(name), list(CELLS[name].inputs), None, reference
+        definition = cells.cell(name).definition
+        yield cells.program(name), list(definition.inputs), definition.state, reference
     for definition, reference in EXTRA:
         yield derive(definition), list(definition.inputs), definition.state, reference
 
@@ -86,17 +92,19 @@ def with_gates(program, **changes):
 
 # Product table
 
-def test_product_table_holds_buf_and_mux2():
-    assert sorted(CELLS) == ["tessera_buf_1", "tessera_mux2_1"]
+def test_every_programmed_cell_has_a_reference():
+    assert sorted(PRODUCT) == sorted(cells.programmed_cells())
 
 
 def test_unknown_cell_raises():
     with pytest.raises(KeyError, match="tessera_nand9_1"):
-        programs.program("tessera_nand9_1")
+        cells.program("tessera_nand9_1")
+    with pytest.raises(KeyError, match="not programmed"):
+        cells.program("tessera_bias_1")
 
 
 def test_mux2_program():
-    mux2 = programs.program("tessera_mux2_1")
+    mux2 = cells.program("tessera_mux2_1")
     assert mux2.gates == MUX2_GATES
     assert mux2.ports == ["A0", "A0_N", "A1", "A1_N", "S", "S_N", "Y", "Y_N"]
     assert mux2.tied == ["BOT", "BOT_N"]
@@ -106,7 +114,7 @@ def test_mux2_program():
 
 
 def test_buf_program():
-    buf = programs.program("tessera_buf_1")
+    buf = cells.program("tessera_buf_1")
     assert buf.gates == BUF_GATES
     assert buf.ports == ["A", "A_N", "Y", "Y_N"]
     assert buf.tied == ["BOT", "BOT_N", "MID", "MID_N", "TOP1", "TOP1_N"]
@@ -219,37 +227,37 @@ def test_expression_precedence():
 # Switch-level model
 
 def test_both_on_in_reached_top_pair_raises():
-    broken = with_gates(programs.program("tessera_buf_1"), top0_pos="HI", top0_neg="HI")
+    broken = with_gates(cells.program("tessera_buf_1"), top0_pos="HI", top0_neg="HI")
     with pytest.raises(ValueError, match="pair top0 is both on"):
         evaluate(broken, {"A": 0})
 
 
 def test_both_off_in_bottom_pair_raises():
-    broken = with_gates(programs.program("tessera_buf_1"), bot_0="LO")
+    broken = with_gates(cells.program("tessera_buf_1"), bot_0="LO")
     with pytest.raises(ValueError, match="pair bot is both off"):
         evaluate(broken, {"A": 1})
 
 
 def test_both_on_in_reached_middle_pair_raises():
-    broken = with_gates(programs.program("tessera_mux2_1"), mid0_1="HI")
+    broken = with_gates(cells.program("tessera_mux2_1"), mid0_1="HI")
     with pytest.raises(ValueError, match="pair mid0 is both on"):
         evaluate(broken, {"A0": 1, "A1": 0, "S": 0})
 
 
 def test_input_dependent_conflict_raises_only_when_reached():
-    broken = with_gates(programs.program("tessera_mux2_1"), top1_neg="TOP1")
+    broken = with_gates(cells.program("tessera_mux2_1"), top1_neg="TOP1")
     assert evaluate(broken, {"A0": 1, "A1": 0, "S": 0}) == 1
     with pytest.raises(ValueError, match="pair top1 is both off"):
         evaluate(broken, {"A0": 1, "A1": 0, "S": 1})
 
 
 def test_unreached_pairs_are_not_followed():
-    odd = with_gates(programs.program("tessera_buf_1"), top3_pos="HI", top3_neg="HI")
+    odd = with_gates(cells.program("tessera_buf_1"), top3_pos="HI", top3_neg="HI")
     assert [evaluate(odd, {"A": bit}) for bit in (0, 1)] == [0, 1]
 
 
 def test_tied_column_reads_as_vdd():
-    buf = programs.program("tessera_buf_1")
+    buf = cells.program("tessera_buf_1")
     wired = with_gates(buf, top0_pos="TOP1", top0_neg="LO")
     assert evaluate(wired, {"A": 0}) == 1
 
@@ -263,7 +271,7 @@ def test_tied_column_reads_as_vdd():
 ])
 def test_bad_values_raise(values, message):
     with pytest.raises(ValueError, match=message):
-        evaluate(programs.program("tessera_mux2_1"), values)
+        evaluate(cells.program("tessera_mux2_1"), values)
 
 
 def test_latch_without_state_raises_on_hold():
@@ -283,6 +291,6 @@ def test_latch_without_state_raises_on_hold():
     ({"labels": {"HI": "A"}}, "not a port column"),
 ])
 def test_bad_program_raises(changes, message):
-    mux2 = programs.program("tessera_mux2_1")
+    mux2 = cells.program("tessera_mux2_1")
     with pytest.raises(ValueError, match=message):
         dataclasses.replace(mux2, **changes)

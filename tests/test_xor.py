@@ -9,8 +9,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from tessera import cells
 from tessera.layout.body import build
-from tessera.programs import CELLS, program
 from tessera.xor import CompareError, compare_all, differences
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,9 +29,9 @@ def write_cell(path, boxes, tops=1):
 
 def test_every_programmed_pair_differs_in_via1_only(tmp_path):
     paths = []
-    for name in sorted(CELLS):
+    for name in cells.programmed_cells():
         path = tmp_path / f"{name}.gds"
-        build(program(name)).write(path)
+        cells.draw(name).write(path)
         paths.append(path)
         print(f"drew {name}")
     assert len(paths) >= 2
@@ -42,7 +42,7 @@ def test_programs_do_differ_in_via1(tmp_path):
     paths = []
     for name in ("tessera_buf_1", "tessera_mux2_1"):
         paths.append(tmp_path / f"{name}.gds")
-        build(program(name)).write(paths[-1])
+        cells.draw(name).write(paths[-1])
     assert differences(*paths, skipped=set()) != []
 
 

@@ -4,19 +4,18 @@ import argparse
 import sys
 from pathlib import Path
 
-from tessera.layout.body import build
-from tessera.programs import CELLS, program
+from tessera import cells
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tessera.layout")
     parser.add_argument("--out", default="build/gds", help="folder for CELL.gds")
-    parser.add_argument("cells", nargs="*", help="cells to draw (default: every programmed cell)")
+    parser.add_argument("cells", nargs="*", help="cells to draw (default: every cell with a drawer)")
     args = parser.parse_args(argv)
-    names = args.cells or sorted(CELLS)
+    names = args.cells or cells.drawn()
     for name in names:
         path = Path(args.out) / f"{name}.gds"
-        build(program(name)).write(path)
+        cells.draw(name).write(path)
         print(f"layout: {name} -> {path}")
     return 0
 

@@ -13,13 +13,24 @@ The universal body is a three-level NMOS current-switching tree on one tail devi
 
 ## Cells
 
+Every cell, its function and its pins are listed once in the cell table `tessera/cells.py`. The layout builder, the Makefile, the schematic and LEF writers read it, and `tests/test_cells.py` holds the sign-off configuration and this table to it.
+
 | Cell | Function | Status |
 |---|---|---|
-| tessera_buf_1 | Y = A | drawn; passes drc, abutment, lvs, pex, lef and original |
-| tessera_mux2_1 | Y = S ? A1 : A0 | drawn; passes drc, abutment, lvs, pex, lef and original |
-| tessera_bias_1, tessera_and2_1, tessera_xor2_1, tessera_maj3_1, tessera_ao21_1, tessera_latch_1, tessera_dff_1, tessera_dffr_1, tessera_tocml_1, tessera_tocmos_1 | see the plan | not built yet, listed in `signoff/pending` |
+| tessera_bias_1 | VBN, the replica bias of tail and load | not drawn yet |
+| tessera_buf_1 | Y = A | drawn on the universal body |
+| tessera_mux2_1 | Y = S ? A1 : A0 | drawn on the universal body |
+| tessera_and2_1 | Y = A & B | drawn on the universal body |
+| tessera_xor2_1 | Y = A ^ B | drawn on the universal body |
+| tessera_maj3_1 | Y = AB + AC + BC | drawn on the universal body |
+| tessera_ao21_1 | Y = A1 A2 + B1 | drawn on the universal body |
+| tessera_latch_1 | Q follows D while GATE is high | drawn on the universal body, without its sequential arcs |
+| tessera_dff_1 | Q takes D at the rising edge of CLK | not drawn yet |
+| tessera_dffr_1 | as tessera_dff_1, RESET high clears Q at once | not drawn yet |
+| tessera_tocml_1 | CMOS A to MCML Y | not drawn yet |
+| tessera_tocmos_1 | MCML A to CMOS Y | not drawn yet |
 
-The cell area is the figure of `signoff run signoff/tessera.toml` (tessera_buf_1.area_um2). Every cell port is a Metal2 column, except VBN (Metal3 bars), VDD and VSS (Metal1 rails).
+Each MCML pin X has its complement X_N, except the CMOS pins of the converters. Every drawn cell passes drc, abutment, lvs, pex, lef and original in sign-off. No cell has Liberty or a Verilog model yet, so none is signed off for logic or timing, and everything still missing is listed in `signoff/pending`. The cell area is the figure of `signoff run signoff/tessera.toml` (tessera_buf_1.area_um2). Every cell port is a Metal2 column, except VBN (Metal3 bars), VDD and VSS (Metal1 rails).
 
 ## Programming
 
@@ -37,26 +48,37 @@ The floorplan from left to right is the lower-level channel (six columns), the b
 
 ## Set-up and use
 
-You need a machine with the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Magic, Netgen, KLayout, ngspice and Python 3.11 or newer. The project's sign-off is the machine's `signoff` command, which cannot be installed from a package registry. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need a machine with the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Magic, Netgen, KLayout, ngspice and Python 3.11 or newer. The project also needs the machine's `signoff` command, which is its sign-off and cannot be installed from a package registry. Only a run that ends with SIGNOFF PASS is signed off. With SIGNOFF OPEN, each failure is listed in `signoff/pending`.
 
 ```
 make        # set-up, then every view into build/
-make test   # unit tests, then signoff run signoff/tessera.toml
+make test   # unit tests, floating-metal check, pending list, then signoff run signoff/tessera.toml
 ```
 
-Both commands install what is missing first (Debian packages as root, Python packages with pip). CI runs `.ci/run`, which calls `make test`, prints the time of each stage and ends with the pending list.
+Both commands install what is missing first. Debian packages are installed as root. Python packages go into the project environment `build/venv`, which is made with `--system-site-packages`, so it still sees the system's klayout module, and nothing is written into the system Python. Set `BASE_PYTHON` to choose the Python it is made from (default `python3`). CI runs `.ci/run`, which calls `make test` and prints the time of each stage. The last line of `make test` is the verdict of sign-off.
 
 | View | File | Made by |
 |---|---|---|
-| Schematic | `cdl/tessera_*.cdl` | written from the circuit, never from the layout |
+| Schematic | `cdl/tessera_*.cdl` | `python3 -m tessera.schematic` from the programs and device sizes, for the programmed cells, committed; written by hand for the others |
 | Layout | `build/gds/tessera_*.gds` | `python3 -m tessera.layout` (klayout.db, no PCells), not committed |
-| Abstract | `lef/tessera_cml.lef` | `python3 -m tessera.lef` from the GDS, committed; `make refresh` copies the built one over it |
+| Abstract | `lef/tessera_cml.lef` | `python3 -m tessera.lef` from the GDS, pin directions from the cell table, committed |
 | Site | `lef/tessera_site.lef` | written once |
 
-Sign-off compares the committed LEF with the one just built, so run `make refresh` and commit the LEF whenever the layout changes.
+Sign-off compares the committed LEF and generated schematics with the ones just built, so run `make refresh` and commit them whenever the layout or a program changes.
 
 ## Tests
 
-`make unit` runs pytest on the rule table (every value against the kit's `sg13g2_tech_default.json` and every layer against the kit's layer table), the programs (each derived program evaluated on every input vector by a switch-level model of the tree), the LEF writer and the layer comparison. The planted faults are patches in `tests/faults/`. `mux2_via_dropped.patch` drops one programming via from tessera_mux2_1 and must fail lvs in sign-off, and `xor_extra_metal.patch` must fail the layer comparison.
+`make unit` runs pytest on the rule table (every value against the kit's `sg13g2_tech_default.json` and every layer against the kit's layer table), the cell table against `signoff/tessera.toml` and this README, the programs (each derived program evaluated on every input vector by a switch-level model of the tree), the LEF writer, the layer comparison and the floating-metal check.
+
+`make floating` runs the floating-metal check on every drawn cell. It joins Activ, GatPoly and the metals through Cont, Via1 and Via2 with klayout.db, and refuses a cell in which any net with Metal1 or Metal2 reaches neither a device terminal (diffusion or poly) nor a labelled rail or port.
+
+The planted faults are patches in `tests/faults/`, each applied to a copy.
+
+| Patch | What it plants | Caught by |
+|---|---|---|
+| `mux2_via_dropped.patch` | tessera_mux2_1 loses the Via1 of its select gate mid0.1 | lvs in sign-off |
+| `buf_tie_dropped.patch` | tessera_buf_1 loses the tie via of its unused MID column | the floating-metal check, in sign-off and in pytest |
+| `mux2_tie_dropped.patch` | tessera_mux2_1 loses the tie via of its unused BOT_N column | the floating-metal check, in sign-off and in pytest |
+| `xor_extra_metal.patch` | the program of tessera_mux2_1 draws one more Metal1 box | the layer comparison in pytest |
 
 The design review findings and the covering test of each are in `doc/design_review.rst`.
