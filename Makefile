@@ -44,8 +44,9 @@ unit: setup
 floating: gds
 	@$(STAGE) floating-metal $(PYTHON) -m tessera.floating $(DRAWN_GDS)
 
+# The verdict of sign-off stays the last line; CI prints the stage time from build/stage-signoff.txt
 signoff: views
-	@$(STAGE) signoff signoff run signoff/tessera.toml
+	@STAGE_REPORT=build/stage-signoff.txt $(STAGE) signoff signoff run signoff/tessera.toml
 
 pending:
 	@echo "signoff/pending:"
