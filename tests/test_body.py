@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import pytest
 
 from tessera.cells import program
-from tessera.layout.body import SITES, build
+from tessera.layout.body import body_sites, build
 from tessera.layout.draw import Canvas, load_tables
 from tessera.layout.frame import side_clearance
 
@@ -30,7 +30,9 @@ def test_port_labels_follow_the_program(name, ports):
 def test_frame_is_whole_sites():
     canvas = build(program("tessera_buf_1"))
     boundary = canvas.region("prBoundary").bbox()
-    assert (boundary.width(), boundary.height()) == (SITES * 480, 7560)
+    sites = body_sites(*load_tables())
+    print(f"body: {sites} sites")
+    assert (boundary.width(), boundary.height()) == (sites * 480, 7560)
 
 
 def test_programs_differ_by_their_via_count():

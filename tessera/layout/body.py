@@ -1,13 +1,15 @@
 # Universal body layout
 
+import math
+
 from tessera.layout.devices import Gate, Strip, round_up
 from tessera.layout.draw import Canvas, load_tables
 from tessera.layout.frame import Frame, side_clearance
 
-SITES = 46
-
 # Device sizes (um)
-TREE_WIDTH = 4.0
+TOP_WIDTH = 4.0
+MIDDLE_WIDTH = 4.0
+BOTTOM_WIDTH = 4.0
 TREE_LENGTH = 0.13
 TAIL_LENGTH = 0.5
 
@@ -16,10 +18,11 @@ LOAD_SEGMENTS = 3
 LOAD_WIDTH = 0.5
 LOAD_LENGTH = 4.6
 
-# Activ left edges of the two device columns, and the first site of the top channel
+# Lower column's Activ edge, the space from its right edge to the top column, and from the top
+# column to the first column of its channel
 LOW_ACTIV_X = 3.36
-TOP_ACTIV_X = 9.12
-TOP_FIRST_SITE = 28
+GAP_WIDTH = 1.76
+CHANNEL_CLEARANCE = 0.56
 
 # Programming columns of the two channels, left to right
 LOW_COLUMNS = ["LO", "HI", "BOT_N", "BOT", "MID_N", "MID"]
@@ -36,10 +39,10 @@ class Body(Frame):
     """The fixed transistor layout; a program adds its Via1 sites and labels."""
 
     def __init__(self, canvas, rules, template):
-        super().__init__(canvas, rules, template, SITES)
+        super().__init__(canvas, rules, template, body_sites(rules, template))
 
     def top_column_x(self):
-        first = self.column_x(TOP_FIRST_SITE)
+        first = self.column_x(top_first_site(self.template))
         pitch = self.template["pins"]["column_pitch"]
         return {name: first + k * pitch for k, name in enumerate(TOP_COLUMNS)}
 
@@ -80,7 +83,7 @@ class Body(Frame):
         self.bias_bars()
         self.bias_drop(self.vbn_x)
         self.low_channel = self.channel(LOW_COLUMNS, self.column_x(0))
-        self.top_channel = self.channel(TOP_COLUMNS, self.column_x(TOP_FIRST_SITE))
+        self.top_channel = self.channel(TOP_COLUMNS, self.column_x(top_first_site(self.template)))
         for channel in (self.low_channel, self.top_channel):
             self.tie_high(channel["HI"])
             self.tie_low(channel["LO"])
@@ -89,19 +92,19 @@ class Body(Frame):
     def low_devices(self):
         rules, x0 = self.rules, LOW_ACTIV_X
         outer, inner = self.outer_strip, self.inner_strip
-        # The tail fingers share the bottom pair's Activ, so resizing the tree resizes the tail
+        # The tail fingers share the bottom pair's Activ, so resizing the bottom pair resizes the tail
         chain = [Strip("n0", outer, "low"), Gate("bot.0", TREE_LENGTH), Strip("t", inner),
                  Gate("tail.0", TAIL_LENGTH), Strip("VSS", inner), Gate("tail.1", TAIL_LENGTH),
                  Strip("t", inner), Gate("bot.1", TREE_LENGTH), Strip("n1", outer, "high")]
         bottom = self.stack_bottom()
-        strips, gates, _ = self.stack(x0, bottom, TREE_WIDTH, chain)
+        strips, gates, _ = self.stack(x0, bottom, BOTTOM_WIDTH, chain)
         pair_height = 2 * outer + inner + 2 * TREE_LENGTH
         y = self.height - bottom - 2 * pair_height - rules["Act_b"]
         for net, middle in (("m0", "n0"), ("m1", "n1")):
             level = "mid" + net[1]
             pair = [Strip(net + "0", outer, "low"), Gate(level + ".0", TREE_LENGTH), Strip(middle, inner),
                     Gate(level + ".1", TREE_LENGTH), Strip(net + "1", outer, "high")]
-            more, more_gates, y = self.stack(x0, y, TREE_WIDTH, pair)
+            more, more_gates, y = self.stack(x0, y, MIDDLE_WIDTH, pair)
             y += rules["Act_b"]
             for key, values in more.items():
                 strips.setdefault(key, []).extend(values)
@@ -111,7 +114,7 @@ class Body(Frame):
             self.gate_stub(name, x0, -1, gates[name], reach)
 
         # Join the tail gates in a poly bar that takes VBN
-        bar = x0 + TREE_WIDTH + rules["Gat_c"]
+        bar = x0 + BOTTOM_WIDTH + rules["Gat_c"]
         self.canvas.box("GatPoly", bar, gates["tail.0"] - TAIL_LENGTH / 2, bar + self.pad,
                         gates["tail.1"] + TAIL_LENGTH / 2)
         self.vbn_x = bar + self.pad / 2
@@ -119,7 +122,7 @@ class Body(Frame):
 
     # Draw the four top pairs, stubs to the right channel
     def top_devices(self):
-        x0 = TOP_ACTIV_X
+        x0 = top_activ_x()
         outer, inner = self.outer_strip, self.inner_strip
         strips, gates = {}, {}
         y = self.stack_bottom()
@@ -128,14 +131,14 @@ class Body(Frame):
             items = [Strip("Y_N", outer, "low"), Gate(lower + ".pos", TREE_LENGTH), Strip(f"m{low_pair:02b}", inner),
                      Gate(lower + ".neg", TREE_LENGTH), Strip("Y", inner), Gate(upper + ".neg", TREE_LENGTH),
                      Strip(f"m{high_pair:02b}", inner), Gate(upper + ".pos", TREE_LENGTH), Strip("Y_N", outer, "high")]
-            more, more_gates, end = self.stack(x0, y, TREE_WIDTH, items)
+            more, more_gates, end = self.stack(x0, y, TOP_WIDTH, items)
             for key, values in more.items():
                 strips.setdefault(key, []).extend(values)
             gates.update(more_gates)
             y = self.height - end
         reach = self.top_column_x()[TOP_COLUMNS[-1]] + self.via_end
         for name, y in gates.items():
-            self.gate_stub(name, x0 + TREE_WIDTH, 1, y, reach)
+            self.gate_stub(name, x0 + TOP_WIDTH, 1, y, reach)
         return strips, gates
 
     # Draw the rppd loads at the right edge
@@ -144,8 +147,7 @@ class Body(Frame):
         mid = self.template["rails"]["vdd"]
         body_low, body_high = mid - LOAD_LENGTH / 2, mid + LOAD_LENGTH / 2
         pitch = self.rppd_pitch(LOAD_WIDTH)
-        start = round_up(self.top_column_x()[TOP_COLUMNS[-1]] + self.via_end + rules["M1_b"] - self.rppd_inset(),
-                         rules["grid"])
+        start = load_left(rules, self.template)
         xs = [start + k * pitch for k in range(2 * LOAD_SEGMENTS)]
         pads, self.load_right = self.rppd_segments(xs, LOAD_WIDTH, body_low, body_high)
 
@@ -168,7 +170,7 @@ class Body(Frame):
                           "Y": (xs[-1] + LOAD_WIDTH / 2, sum(pads[len(xs) - 1, -1][1::2]) / 2)}
 
     def gap_verticals(self):
-        first = self.vbn_x + self.pad / 2 + self.rules["Mn_b"] + self.metal2 / 2
+        first = LOW_ACTIV_X + low_width() + self.rules["Gat_c"] + self.pad + self.rules["Mn_b"] + self.metal2 / 2
         pitch = round_up(self.metal2 + self.rules["Mn_b"], self.step)
         return {net: first + k * pitch for k, net in enumerate(GAP_NETS)}
 
@@ -179,7 +181,8 @@ class Body(Frame):
         vdd = self.template["rails"]["vdd"]
         rail_low = vdd - self.template["rails"]["width"] / 2
         gap = self.gap_verticals()
-        middle_low, middle_top = LOW_ACTIV_X + TREE_WIDTH / 2, TOP_ACTIV_X + TREE_WIDTH / 2
+        top_x = top_activ_x()
+        middle_low, middle_top = LOW_ACTIV_X + MIDDLE_WIDTH / 2, top_x + TOP_WIDTH / 2
 
         # Contact the lower strips
         for net, y_list in low_strips.items():
@@ -200,7 +203,8 @@ class Body(Frame):
                     right = gap[net] + self.via_end
                 if net == "m01":
                     right = middle_top
-                self.strip_metal(LOW_ACTIV_X, TREE_WIDTH, y, left, right)
+                width = BOTTOM_WIDTH if y < vdd else MIDDLE_WIDTH
+                self.strip_metal(LOW_ACTIV_X, width, y, left, right)
 
         # Contact the top strips
         for net, y_list in top_strips.items():
@@ -210,7 +214,7 @@ class Body(Frame):
                     left = gap[net] - self.via_end
                 if net == "m01":
                     left = middle_low
-                self.strip_metal(TOP_ACTIV_X, TREE_WIDTH, y, left, None)
+                self.strip_metal(top_x, TOP_WIDTH, y, left, None)
 
         # Join the lower strips in Metal2
         for net, x in LOW_VERTICALS.items():
@@ -238,7 +242,7 @@ class Body(Frame):
             "Y_N": min(above - self.cont / 2 - rules["M1_e"] - self.via_pad / 2, above - self.via - rules["V1_b"]),
         }
         for net, offset in TOP_VERTICALS.items():
-            x = TOP_ACTIV_X + offset
+            x = top_x + offset
             y_list = sorted(top_strips[net] + [links[net]])
             for y in y_list:
                 self.via1(x, y)
@@ -274,6 +278,40 @@ class Body(Frame):
         for column, port in program.labels.items():
             channel = self.low_channel if column in self.low_channel else self.top_channel
             self.canvas.text("Metal2_text", port, channel[column], self.template["rails"]["vdd"])
+
+
+def low_width():
+    return max(BOTTOM_WIDTH, MIDDLE_WIDTH)
+
+
+def top_activ_x():
+    return round(LOW_ACTIV_X + low_width() + GAP_WIDTH, 6)
+
+
+def top_first_site(template):
+    pins = template["pins"]
+    edge = top_activ_x() + TOP_WIDTH + CHANNEL_CLEARANCE
+    return math.ceil(round((edge - pins["first_column"]) / pins["column_pitch"], 6))
+
+
+def load_left(rules, template):
+    pins = template["pins"]
+    last = pins["first_column"] + (top_first_site(template) + len(TOP_COLUMNS) - 1) * pins["column_pitch"]
+    via_end = rules["V1_a"] / 2 + rules["V1_c1"]
+    inset = rules["Cnt_d"] - rules["M1_c1"]
+    return round_up(last + via_end + rules["M1_b"] - inset, rules["grid"])
+
+
+def load_right(rules):
+    pitch = LOAD_WIDTH + max(rules["Gat_b"], rules["M1_b"] - 2 * (rules["Cnt_d"] - rules["M1_c1"]))
+    return (2 * LOAD_SEGMENTS - 1) * pitch + LOAD_WIDTH + rules["Sal_c"]
+
+
+def body_sites(rules, template):
+    rules_table = rules["rules"]
+    least = rules_table["EXTB_c"] + template["neighbour"]["psd_overhang"]
+    edge = load_left(rules_table, template) + load_right(rules_table) + least
+    return math.ceil(round(edge / template["frame"]["site_width"], 6))
 
 
 def build(program, rules_path=None, template_path=None):

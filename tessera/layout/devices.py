@@ -77,8 +77,9 @@ class Devices:
         for k in range(count):
             self.canvas.square("Cont", start + k * self.cont_pitch, y, self.cont)
         end = self.rules["M1_c1"] + self.cont / 2
-        left_end = start - end if left is None else left
-        right_end = start + (count - 1) * self.cont_pitch + end if right is None else right
+        left_end = start - end if left is None else min(left, start - end)
+        right_end = start + (count - 1) * self.cont_pitch + end
+        right_end = right_end if right is None else max(right, right_end)
         self.canvas.box("Metal1", left_end, y - self.cont / 2, right_end, y + self.cont / 2)
 
     def via1(self, x, y, metal1=True, metal2=True):
