@@ -54,12 +54,13 @@ def netlist(name):
             lines.append(f"MM{branch}{side} m{branch}{side} {gate} n{branch} VSS sg13_lv_nmos m=1 {sizes['middle']} ng=1")
 
     # Write the bottom pair and the tail
-    lines.append("* bottom level and tail")
+    lines.append("* bottom level, tail and tail resistor")
     for side in range(2):
         gate = gate_net(program, program.gates[f"bot.{side}"], entry.definition.outputs)
         lines.append(f"MB{side} n{side} {gate} t VSS sg13_lv_nmos m=1 {sizes['bottom']} ng=1")
     tail = f"w={um(2 * body.BOTTOM_WIDTH)} l={um(body.TAIL_LENGTH)}"
-    lines.append(f"MTAIL t VBN VSS VSS sg13_lv_nmos m=1 {tail} ng=2")
+    lines.append(f"MTAIL t VBN ts VSS sg13_lv_nmos m=1 {tail} ng=2")
+    lines.append(f"XRT ts VSS VSS rppd w={um(body.TAIL_RESISTOR_WIDTH)} l={um(body.TAIL_RESISTOR_LENGTH)}")
 
     # Write the loads, segments in series from VDD
     lines.append(f"* loads, {body.LOAD_SEGMENTS} rppd segments each")

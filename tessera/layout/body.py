@@ -7,11 +7,16 @@ from tessera.layout.draw import Canvas, load_tables
 from tessera.layout.frame import Frame, side_clearance
 
 # Device sizes (um)
-TOP_WIDTH = 4.0
-MIDDLE_WIDTH = 4.0
+TOP_WIDTH = 6.0
+MIDDLE_WIDTH = 6.0
 BOTTOM_WIDTH = 4.0
 TREE_LENGTH = 0.13
 TAIL_LENGTH = 0.5
+
+# Tail resistor, one rppd segment between the tail's source and VSS, upright beside the tail
+TAIL_RESISTOR_WIDTH = 0.5
+TAIL_RESISTOR_LENGTH = 1.75
+TAIL_RESISTOR_BOTTOM = 1.15
 
 # Load resistors, each three rppd segments in series
 LOAD_SEGMENTS = 3
@@ -79,9 +84,10 @@ class Body(Frame):
         low = self.low_devices()
         top = self.top_devices()
         self.loads()
+        self.tail_resistor(low[0]["ts"][0])
         self.wiring(low, top)
         self.bias_bars()
-        self.bias_drop(self.vbn_x)
+        self.bias_drop(self.vbn_x, self.vbn_y)
         self.low_channel = self.channel(LOW_COLUMNS, self.column_x(0))
         self.top_channel = self.channel(TOP_COLUMNS, self.column_x(top_first_site(self.template)))
         for channel in (self.low_channel, self.top_channel):
@@ -94,7 +100,7 @@ class Body(Frame):
         outer, inner = self.outer_strip, self.inner_strip
         # The tail fingers share the bottom pair's Activ, so resizing the bottom pair resizes the tail
         chain = [Strip("n0", outer, "low"), Gate("bot.0", TREE_LENGTH), Strip("t", inner),
-                 Gate("tail.0", TAIL_LENGTH), Strip("VSS", inner), Gate("tail.1", TAIL_LENGTH),
+                 Gate("tail.0", TAIL_LENGTH), Strip("ts", inner), Gate("tail.1", TAIL_LENGTH),
                  Strip("t", inner), Gate("bot.1", TREE_LENGTH), Strip("n1", outer, "high")]
         bottom = self.stack_bottom()
         strips, gates, _ = self.stack(x0, bottom, BOTTOM_WIDTH, chain)
@@ -118,6 +124,7 @@ class Body(Frame):
         self.canvas.box("GatPoly", bar, gates["tail.0"] - TAIL_LENGTH / 2, bar + self.pad,
                         gates["tail.1"] + TAIL_LENGTH / 2)
         self.vbn_x = bar + self.pad / 2
+        self.tail_gates = (gates["tail.0"], gates["tail.1"])
         return strips, gates
 
     # Draw the four top pairs, stubs to the right channel
@@ -169,6 +176,48 @@ class Body(Frame):
         self.load_ends = {"Y_N": (xs[0] + LOAD_WIDTH / 2, sum(pads[0, 1][1::2]) / 2),
                           "Y": (xs[-1] + LOAD_WIDTH / 2, sum(pads[len(xs) - 1, -1][1::2]) / 2)}
 
+    # Draw the tail resistor and join it to the tail's source and the lower VSS rail
+    def tail_resistor(self, source_y):
+        rules, canvas = self.rules, self.canvas
+        # The VBN contact moves to the top of the poly bar, so the source strip passes under its pad
+        top_gate = self.tail_gates[1] + TAIL_LENGTH / 2
+        self.vbn_y = round(top_gate - rules["Cnt_d"] - self.cont / 2, 6)
+        pad_right = self.vbn_x + (self.cont + 2 * rules["M1_c1"]) / 2
+
+        # Place the body clear of the VBN poly bar by a head and the poly spacing
+        bar_right = self.vbn_x + self.pad / 2
+        head = rules["Rppd_c"] + self.cont + rules["Cnt_d"]
+        link = round_up(pad_right + rules["M1_b"], rules["grid"])
+        x = round_up(max(bar_right + rules["Gat_b"], link + rules["M1_a"] + rules["M1_b"]), rules["grid"])
+        bottom, top = TAIL_RESISTOR_BOTTOM, TAIL_RESISTOR_BOTTOM + TAIL_RESISTOR_LENGTH
+        implant = head + rules["Rppd_b"]
+        for layer in ("pSD", "EXTBlock"):
+            canvas.box(layer, x - rules["Rppd_b"], bottom - implant, x + TAIL_RESISTOR_WIDTH + rules["Rppd_b"], top + implant)
+        for layer in ("EXTBlock", "SalBlock"):
+            canvas.box(layer, x - rules["Sal_c"], bottom, x + TAIL_RESISTOR_WIDTH + rules["Sal_c"], top)
+        canvas.box("PolyRes", x, bottom, x + TAIL_RESISTOR_WIDTH, top)
+        canvas.box("GatPoly", x, bottom - head, x + TAIL_RESISTOR_WIDTH, top + head)
+        inset = self.rppd_inset()
+        pads = {}
+        for end, sign in ((bottom, -1), (top, 1)):
+            near = end + sign * rules["Rppd_c"]
+            far = near + sign * self.cont
+            canvas.box("Cont", x + rules["Cnt_d"], min(near, far), x + TAIL_RESISTOR_WIDTH - rules["Cnt_d"], max(near, far))
+            pads[sign] = (x + inset, min(near, far) - rules["M1_c1"], x + TAIL_RESISTOR_WIDTH - inset,
+                          max(near, far) + rules["M1_c1"])
+            canvas.box("Metal1", *pads[sign])
+
+        # Tie the lower head to the VSS rail
+        x1, y1, x2, _ = pads[-1]
+        canvas.box("Metal1", x1, 0, x2, y1)
+
+        # Join the upper head to the source strip, round the VBN pad
+        half = self.cont / 2
+        self.source_right = link + rules["M1_a"]
+        canvas.box("Metal1", LOW_ACTIV_X + BOTTOM_WIDTH / 2, source_y - half, self.source_right, source_y + half)
+        canvas.box("Metal1", link, source_y - half, link + rules["M1_a"], pads[1][3])
+        canvas.box("Metal1", link, pads[1][1], pads[1][2], pads[1][3])
+
     def gap_verticals(self):
         first = LOW_ACTIV_X + low_width() + self.rules["Gat_c"] + self.pad + self.rules["Mn_b"] + self.metal2 / 2
         pitch = round_up(self.metal2 + self.rules["Mn_b"], self.step)
@@ -196,9 +245,6 @@ class Body(Frame):
                     canvas.box("Metal1", x - end, y - self.cont / 2, x + end, y + self.cont / 2)
                     continue
                 left = right = None
-                if net == "VSS":
-                    left = self.column_x(0) - self.via_end
-                    self.via1(self.column_x(0), y, metal2=False)
                 if net in gap:
                     right = gap[net] + self.via_end
                 if net == "m01":

@@ -61,24 +61,29 @@ class Frame(Devices):
                 self.canvas.box(layer, 0, y - half, self.width, y + half)
             self.canvas.text("Metal3_text", "VBN", self.width / 2, y)
 
-    # Join both bars at x and stack Cont, Via1 and Via2 onto poly at the lower bar
-    def bias_drop(self, x):
+    # Join both bars at x and stack Cont, Via1 and Via2 onto poly at y (default: the lower bar)
+    def bias_drop(self, x, y=None):
         canvas, rules, vbn = self.canvas, self.rules, self.template["vbn"]
         half = vbn["width"] / 2
         low, high = vbn["centres"]
+        y = low if y is None else y
         for layer in ("Metal3", "Metal3_pin"):
-            canvas.box(layer, x - self.metal2 / 2, low - half, x + self.metal2 / 2, high + half)
+            canvas.box(layer, x - self.metal2 / 2, min(low, y) - half, x + self.metal2 / 2, high + half)
 
         # Size each metal pad for its area rule
-        canvas.square("Cont", x, low, self.cont)
-        width = self.cont + 2 * rules["M1_c1"]
-        height = round_up(max(width, rules["M1_d"] / width), self.step)
-        canvas.box("Metal1", x - width / 2, low - height / 2, x + width / 2, low + height / 2)
-        canvas.square("Via1", x, low, self.via)
-        width = self.pad
-        height = round_up(max(width, rules["Mn_d"] / width), self.step)
-        canvas.box("Metal2", x - width / 2, low - height / 2, x + width / 2, low + height / 2)
-        canvas.square("Via2", x, low, rules["Vn_a"])
+        canvas.square("Cont", x, y, self.cont)
+        width, height = self.bias_pad(1)
+        canvas.box("Metal1", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        canvas.square("Via1", x, y, self.via)
+        width, height = self.bias_pad(2)
+        canvas.box("Metal2", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        canvas.square("Via2", x, y, rules["Vn_a"])
+
+    def bias_pad(self, metal):
+        if metal == 1:
+            width = self.cont + 2 * self.rules["M1_c1"]
+            return width, round_up(max(width, self.rules["M1_d"] / width), self.step)
+        return self.pad, round_up(max(self.pad, self.rules["Mn_d"] / self.pad), self.step)
 
 
 def side_clearance(width, implant_right, rules, template):

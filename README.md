@@ -6,10 +6,15 @@ The universal body is a three-level NMOS current-switching tree on one tail devi
 
 | Part | Size |
 |---|---|
-| Tree devices (14, sg13_lv_nmos) | 4 µm / 0.13 µm |
+| Top and middle devices (12, sg13_lv_nmos) | 6 µm / 0.13 µm |
+| Bottom devices (2, sg13_lv_nmos) | 4 µm / 0.13 µm |
 | Tail device (gate on VBN) | 8 µm / 0.5 µm, two fingers |
-| Loads | three rppd segments of 0.5 µm by 4.6 µm in series for each output |
-| Cell | 46 sites of `tessera_site`, 22.08 µm by 7.56 µm, 166.92 µm² |
+| Tail resistor, tail source to VSS | one rppd segment of 0.5 µm by 1.75 µm, about 1 kΩ |
+| Loads | three rppd segments of 0.5 µm by 4.6 µm in series for each output, about 7.4 kΩ |
+| Regulated swing | 0.33 V, set by the bias cell's replica |
+| Cell | 55 sites of `tessera_site`, 26.40 µm by 7.56 µm, 199.58 µm² |
+
+The sizes hold the steering rule: with every input at the least stated swing (0.25 V) and the tail gates 10 mV off either way, the differential swing |Y − Y_N| of every vector of every programmed cell is at least 0.25 V and the higher output is within 0.05 V of VDD, at tt and ss from −40 °C to 125 °C. The wider top and middle pairs lift the swing floor of the vectors in which a lower level decides, and the tail resistor takes about a third off the tail current's sensitivity to an error on VBN or VSS. The body is wider than the 46 sites that the specification allows, so it is listed in `signoff/pending` until the compact floorplan wins the width back. The choice between this body and two cascaded two-level stages is recorded in `doc/design_review.rst`.
 
 ## Cells
 
