@@ -24,13 +24,13 @@ A covering test that is not built yet is listed in ``signoff/pending``.
        B = C = 1 swings 0.163 V at ss 125 °C, and tessera_mux2_1 swings
        0.221 V. A chain of bottom-level inputs decays.
      - high
-     - The steering rule sizes the tree. The body is drawn with 4 µm tree
-       devices, an 8/0.5 µm tail and rppd loads. The 0.277 V that the
-       plan's probe gave for these sizes was VDD less the lower output.
-       The differential swing of the same vector is 0.242 V at ss 125 °C,
-       under the 0.25 V of the rule (R10), so the body is reopened there.
+     - The steering rule sizes the tree. The first body was drawn with 4 µm
+       tree devices, an 8/0.5 µm tail and rppd loads. The 0.277 V that the
+       plan's probe gave for these sizes was VDD less the lower output. The
+       differential swing of the same vector is 0.242 V at ss 125 °C, under
+       the 0.25 V of the rule (R10), and the body was widened (C1).
      - Steering bench, and signoff's logic check at the stated levels
-     - Not built yet, on the sign-off pending list
+     - Steering bench exists; the logic check waits for Liberty and the bias fixture
    * - R2
      - Zero-crossing Liberty disagrees with single-ended re-simulation
      - A buffer with 1 µm PMOS loads at tt and 20 fF has a zero-crossing
@@ -84,7 +84,7 @@ A covering test that is not built yet is listed in ``signoff/pending``.
        run at ss −40 °C and 52 µA.
      - Headroom bench (tail drain minus saturation voltage at least 0.1 V)
        and bias bench
-     - Not built yet, on the sign-off pending list
+     - Headroom bench exists, at tt and ss from −40 °C to 125 °C with the low-resistance corner; the bias bench comes with the bias cell
    * - R6
      - PMOS loads leave the triode region
      - At tt and 0.30 V swing a 1 µm PMOS load was 26 mV from saturation,
@@ -165,7 +165,7 @@ A covering test that is not built yet is listed in ``signoff/pending``.
        low-resistance corner (res_bcs) at tt and ss and at all three
        temperatures, held to the same limits.
      - Bias, steering and headroom benches at res_bcs
-     - Not built yet, on the sign-off pending list
+     - Steering and headroom benches run at the corners tt_rlow and ss_rlow; the bias bench comes with the bias cell
    * - S4
      - Permitted VBN ripple and VSS drop take the swing below 0.25 V
      - The 10 mV ripple costs about 27 mV of a 0.27 V swing at ss, so a
@@ -218,7 +218,7 @@ A covering test that is not built yet is listed in ``signoff/pending``.
        two cascaded two-level stages.
      - Steering bench (worst_vector_swing, high_level) at every corner,
        temperature and bias error
-     - Not built yet, on the sign-off pending list
+     - Exists
    * - R11
      - The tail moves 20 % to 32 % for 25 mV of bias or VSS error
      - 10 mV of VBN ripple or VSS drop costs 14 mV to 17 mV of swing at
@@ -231,7 +231,7 @@ A covering test that is not built yet is listed in ``signoff/pending``.
        replica-regulated, never a fixed current.
      - Steering and headroom benches with vbn_error_mv, and the bias
        bench for ripple
-     - Not built yet, on the sign-off pending list
+     - Steering and headroom benches with vbn_error_mv exist; the bias bench for ripple comes with the bias cell
    * - R12
      - Narrow top pairs lose the latch's hold
      - With GATE off at ss 125 °C and D against Q, 2 µm top pairs let Q
@@ -243,7 +243,7 @@ A covering test that is not built yet is listed in ``signoff/pending``.
        body so that the bench measures its extracted netlist.
      - Hold vector of the steering bench, and signoff's logic check of
        tessera_latch_1
-     - Not built yet, on the sign-off pending list
+     - The DC hold vector exists in the steering bench; the logic check and a hold under a switching D wait for the latch issue
    * - R13
      - The speed budget missed the middle-level arc
      - The worst tessera_mux2_1 arc is S on the middle level, 1.24 to 1.34
