@@ -3,7 +3,8 @@ Design review findings
 
 Each row gives a failure case, its fix and the test or run that covers it.
 Rows R1 to R9 come from the review of the plan, S1 to S6 from the second
-review of the plan, and R10 to R15 from the review of the first drawn body.
+review of the plan, R10 to R15 from the review of the first drawn body, and
+C1 to C11 from the review of the choice of the widened body.
 The figures of the S rows are the review's own and were not simulated here.
 A covering test that is not built yet is listed in ``signoff/pending``.
 
@@ -254,7 +255,7 @@ A covering test that is not built yet is listed in ``signoff/pending``.
        sg13g2_mux2_1 at a fanout of one, with 1.0 at fanouts of one and four
        as a goal (mux2_speed_goal).
      - Speed bench with tessera_mux2_1 and sg13g2_mux2_1 in one deck
-     - Not built yet, on the sign-off pending list
+     - The speed bench exists; the row is missed (2.05 at tt, pending)
    * - R14
      - The area rows measure the wrong box (claim found wrong)
      - The claim was that signoff's area figure is the prBoundary area, so
@@ -276,3 +277,122 @@ A covering test that is not built yet is listed in ``signoff/pending``.
        puts the outputs over the loads.
      - drc and lvs of the compact body
      - Not built yet: the compact body is not drawn
+   * - C1
+     - The drawn body misses the steering rule; widened three-level body or
+       two cascaded two-level stages
+     - On extracted netlists, the 4 µm body swings 0.217 V at ss 125 °C,
+       res_bcs, −10 mV (tessera_ao21_1, bottom input deciding), and 0.209 V
+       in the worst of 30 mismatch samples.
+     - high
+     - The widened body is chosen: top and middle pairs 6 µm, bottom 4 µm, a
+       1.75 µm rppd (about 1 kΩ) under the tail, 0.33 V regulated swing. It
+       keeps every three-input function in one stage at one tail current and
+       is drawn in 55 sites. At equal swing the two-stage body holds the rule
+       too and its two-input cells are about 32 % faster (C2), so it stays
+       the fallback if the compact widened body misses mux2_speed (C6).
+     - Steering and headroom benches on the drawn cells, sign-off at every
+       corner, temperature and error; study/body for the comparison
+     - Exists: 0.2531 V least swing, 0.0375 V droop, 0.1215 V margin
+   * - C2
+     - The two-stage body was compared at 0.30 V, the widened body at 0.33 V
+     - At 0.33 V the two-stage body with 1 kΩ tails swings at least 0.2576 V
+       over every corner including tt 125 °C, against 0.2532 V for the
+       widened body, and its mux2 takes 220 ps against 324 ps at tt and a
+       fanout of one. Its maj3 takes 525 ps against 397 ps, and its
+       three-input cells draw two tail currents.
+     - high
+     - The comparison is redone at equal swing in study/body, and the choice
+       is weighed on three-input delay, current and area (for the widened
+       body) against two-input delay and mux2_speed (for the two-stage body).
+     - study/body sweep with the candidates two_33 and two_rt_33 and the
+       corner tt_hot
+     - Exists (study run, not gated)
+   * - C3
+     - Mismatch at the hottest low-resistance corner takes the swing under
+       0.25 V
+     - At tt, res_bcs, 125 °C and −10 mV the widened body's least sample is
+       0.2383 V, 22 of 30 under 0.25 V; at 0 mV 0.2487 V, 1 of 30 under. The
+       row swing_mismatch is defined at the typical corner with no error,
+       where the least sample is 0.2889 V, so the row is met.
+     - high
+     - None in the body yet: the two-stage body misses there as well. The
+       compact floorplan and the bias cell must not take margin from this
+       corner, and the gap is kept on the pending list.
+     - steering bench with 30 samples at tt_rlow, 125 °C
+     - Run once by hand; on the pending list (review:C3_hot_mismatch)
+   * - C4
+     - A swing reference that scales with VDD loses the rule at ss
+     - The plan allows a resistor divider of VDD. Scaled to 0.33 V at
+       1.2 V it gives 0.297 V at 1.08 V, and the widened body then swings
+       0.2413 V at ss 125 °C, res_bcs, −10 mV.
+     - high
+     - The bias cell must regulate 0.33 V independent of the supply; the
+       row regulated_swing alone (0.25 V to 0.35 V) would pass a divider.
+     - Steering bench driven by the real bias cell at ss
+     - Not built yet: the bias cell; on the pending list (review:C4_swing_reference)
+   * - C5
+     - The study left out tt 125 °C, the worst corner
+     - The widened body's margin there is 3 mV (0.2531 V in sign-off), not
+       13 mV as the study's ss 125 °C figure suggested.
+     - medium
+     - The study runs tt_hot, and sign-off has run it from the start (the
+       rows sweep temperature at every corner).
+     - Steering bench in sign-off; study/body corner tt_hot
+     - Exists
+   * - C6
+     - mux2_speed is marginal with the widened body
+     - The speed bench gives 2.05 times sg13g2_mux2_1 at tt and a fanout of
+       one. The plan's compact-floorplan factor (1.47 over 2.06) would give
+       about 1.46 against the limit of 1.5.
+     - medium
+     - The compact floorplan must bring tessera_mux2_1 to 235 ps or less at
+       tt and a fanout of one before the body is frozen; otherwise the
+       two-stage body is drawn instead.
+     - Speed bench on the compact body
+     - The bench exists; the compact body is not drawn (review:C6_compact_speed)
+   * - C7
+     - The toggle rate does not decide the choice (claim found groundless)
+     - The 4 µm body holds 0.25 V up to about 0.66 GHz, the widened body
+       about 0.61 GHz (tt, fanout of one). Both are far from 1 GHz.
+     - wrong
+     - None for the choice; the toggle row stays open for the compact body.
+     - Toggle bench
+     - Not built yet, on the pending list
+   * - C8
+     - The compact floorplan at 6 µm devices lands near the limit
+     - The 36-site sketch at 4 µm grows to about 45 sites at 6 µm, 43 with
+       the outputs over the loads.
+     - medium
+     - The compact floorplan is drawn at 6 µm before anything else rests on
+       it; the 36-site goal (body_area_goal) is expected to stay missed.
+     - body_area in sign-off on the compact body
+     - The row exists; the compact body is not drawn
+   * - C9
+     - The latch's hold under a switching D has 4 mV to 8 mV of margin
+     - At tt, res_bcs, 125 °C and −10 mV, with GATE off and D switching
+       against Q at 1 GHz with 20 ps edges, Q − Q_N dips to 0.2537 V; the
+       static hold there is 0.2784 V.
+     - low
+     - A transient hold vector, with mismatch, joins the latch's bench.
+     - Latch bench
+     - Not built yet: the latch issue; on the pending list (review:C9_dynamic_hold)
+   * - C10
+     - Tail current and power at 0.33 V
+     - The tail draws 40.0 µA to 49.3 µA with no bias error and 53.2 µA at
+       ss −40 °C, res_bcs, +10 mV; 44.5 µA nominal is 53 µW against the
+       plan's 48 µW.
+     - low
+     - The datasheet states 53 µW; the bias cell leaves no more than 2.7 µA
+       of offset current.
+     - Bias bench (tail_current)
+     - Not built yet: the bias cell
+   * - C11
+     - Records that do not match the work
+     - R1 named a row C1 that did not exist, R13 said the speed bench was
+       missing, the README gave the prBoundary area beside the bounding-box
+       figure, and the two-stage body was said to make every three-input
+       function two stages deep (a mux2 takes one).
+     - low
+     - Corrected in this document, the README and study/body.
+     - Reading
+     - Done

@@ -33,6 +33,8 @@ CANDIDATES = {
                       {"top": 6.0, "middle": 6.0, "bottom": 4.0}, True, 0.33),
     "two": Candidate("two", "two cascaded two-level stages, 4 um", 2),
     "two_rt": Candidate("two_rt", "two cascaded two-level stages, 4 um, 1 kohm tail", 2, {}, True),
+    "two_33": Candidate("two_33", "two cascaded two-level stages, 4 um, 0.33 V", 2, {}, False, 0.33),
+    "two_rt_33": Candidate("two_rt_33", "two cascaded two-level stages, 4 um, 1 kohm tail, 0.33 V", 2, {}, True, 0.33),
     "wide_drawn": Candidate("wide_drawn", "the widened body as drawn (55 sites), its own extraction", 3,
                             {"top": 6.0, "middle": 6.0, "bottom": 4.0}, True, 0.33,
                             "build/study/extracted_wide", 1.75e-6),

@@ -11,6 +11,7 @@ CORNERS = {
     "tt": {"process": "tt", "vdd": 1.2, "temp": 25},
     "ss_hot": {"process": "ss", "vdd": 1.08, "temp": 125},
     "ss_cold": {"process": "ss", "vdd": 1.08, "temp": -40},
+    "tt_hot": {"process": "tt", "vdd": 1.2, "temp": 125},
 }
 RESISTOR_CORNERS = ("res_typ", "res_wcs", "res_bcs")
 # A singular matrix or a gmin stepping that another stepping gets past is only a warning, so it is not listed

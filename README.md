@@ -12,9 +12,9 @@ The universal body is a three-level NMOS current-switching tree on one tail devi
 | Tail resistor, tail source to VSS | one rppd segment of 0.5 µm by 1.75 µm, about 1 kΩ |
 | Loads | three rppd segments of 0.5 µm by 4.6 µm in series for each output, about 7.4 kΩ |
 | Regulated swing | 0.33 V, set by the bias cell's replica |
-| Cell | 55 sites of `tessera_site`, 26.40 µm by 7.56 µm, 199.58 µm² |
+| Cell | 55 sites of `tessera_site`, 26.40 µm by 7.56 µm (199.58 µm² inside prBoundary, 212.32 µm² bounding box with the tap pSD and the rail halves) |
 
-The sizes hold the steering rule: with every input at the least stated swing (0.25 V) and the tail gates 10 mV off either way, the differential swing |Y − Y_N| of every vector of every programmed cell is at least 0.25 V and the higher output is within 0.05 V of VDD, at tt and ss from −40 °C to 125 °C. The wider top and middle pairs lift the swing floor of the vectors in which a lower level decides, and the tail resistor takes about a third off the tail current's sensitivity to an error on VBN or VSS. The body is wider than the 46 sites that the specification allows, so it is listed in `signoff/pending` until the compact floorplan wins the width back. The choice between this body and two cascaded two-level stages is recorded in `doc/design_review.rst`.
+The sizes hold the steering rule: with every input at the least stated swing (0.25 V) and the tail gates 10 mV off either way, the differential swing |Y − Y_N| of every vector of every programmed cell is at least 0.25 V and the higher output is within 0.05 V of VDD, at tt and ss from −40 °C to 125 °C. The wider top and middle pairs lift the swing floor of the vectors in which a lower level decides, and the tail resistor takes about a third off the tail current's sensitivity to an error on VBN or VSS. The body is wider than the 46 sites that the specification allows, so it is listed in `signoff/pending` until the compact floorplan wins the width back. It was chosen over two cascaded two-level stages because it keeps every three-input function in one stage at one tail current, and the two-stage body stays the fallback if the compact body misses the speed row (`doc/design_review.rst`, rows C1 to C11).
 
 ## Cells
 
@@ -35,7 +35,7 @@ Every cell, its function and its pins are listed once in the cell table `tessera
 | tessera_tocml_1 | CMOS A to MCML Y | not drawn yet |
 | tessera_tocmos_1 | MCML A to CMOS Y | not drawn yet |
 
-Each MCML pin X has its complement X_N, except the CMOS pins of the converters. Every drawn cell passes drc, abutment, lvs, pex, lef and original in sign-off. No cell has Liberty or a Verilog model yet, so none is signed off for logic or timing, and everything still missing is listed in `signoff/pending`. The cell area is the figure of `signoff run signoff/tessera.toml` (tessera_buf_1.area_um2). Every cell port is a Metal2 column, except VBN (Metal3 bars), VDD and VSS (Metal1 rails).
+Each MCML pin X has its complement X_N, except the CMOS pins of the converters. Every drawn cell passes drc, abutment, lvs, pex, lef and original in sign-off. No cell has Liberty or a Verilog model yet, so none is signed off for logic or timing, and everything still missing is listed in `signoff/pending`. The figure CELL.area_um2 of `signoff run signoff/tessera.toml` is the area inside prBoundary, and the row body_area measures the bounding box. Every cell port is a Metal2 column, except VBN (Metal3 bars), VDD and VSS (Metal1 rails).
 
 ## Programming
 
@@ -85,5 +85,16 @@ The planted faults are patches in `tests/faults/`, each applied to a copy.
 | `buf_tie_dropped.patch` | tessera_buf_1 loses the tie via of its unused MID column | the floating-metal check, in sign-off and in pytest |
 | `mux2_tie_dropped.patch` | tessera_mux2_1 loses the tie via of its unused BOT_N column | the floating-metal check, in sign-off and in pytest |
 | `xor_extra_metal.patch` | the program of tessera_mux2_1 draws one more Metal1 box | the layer comparison in pytest |
+
+## Benches
+
+The specification rows are measured by `signoff run` on the netlists that `signoff extract` writes, with the benches in `benches/`. The bias cell is not built yet, so each bench holds a replica stand-in for it: an extracted tessera_buf_1 with every level on, whose VBN an ideal amplifier drives until its low output sits 0.33 V under VDD.
+
+| Bench | Rows | What it does |
+|---|---|---|
+| `steering.sp` (from `make_steering.py`), figures by `steering.py` | worst_vector_swing, swing_mismatch, high_level, tail_headroom | solves every legal vector of every programmed cell and the latch's hold vectors, with inputs at VDD and VDD − 0.25 V and the tail gates off by vbn_error_mv |
+| `speed.sp` (from `make_speed.py`), figures by `speed.py` | mux2_speed, mux2_speed_goal | times every arc of tessera_mux2_1 and of sg13g2_mux2_1 in one deck, each cell driving copies of itself |
+
+Besides the corners of the specification, sign-off runs tt_rlow and ss_rlow, the same corners with the kit's low-resistance rppd corner. `benches/capacitance.py` writes `doc/capacitance.rst`, the capacitance of every signal net of tessera_mux2_1 by part. The comparison of the body candidates on extracted netlists, with the bias scheme and its group size, is in `study/body/README.md`.
 
 The design review findings and the covering test of each are in `doc/design_review.rst`.

@@ -131,7 +131,7 @@ The 46-site body splits into the lower channel (3.36 µm), the lower device colu
 
 ## Demonstrator weight
 
-The 16-input majority maps to 53 kit cells at 1.385 ns, so an MCML cell must take less than 1.385 ns divided by the logic depth. On the two-stage body every three-input function is two stages deep.
+The 16-input majority maps to 53 kit cells at 1.385 ns, so an MCML cell must take less than 1.385 ns divided by the logic depth. On the two-stage body every three-input function that needs all three levels (maj3, ao21, xor3) is two stages deep, while a mux2 takes one stage.
 
 | Depth | Cell must take | drawn (two-input / three-input) | wide | wide_drawn | two, per cell (per stage) |
 |---|---|---|---|---|---|
@@ -141,9 +141,21 @@ The 16-input majority maps to 53 kit cells at 1.385 ns, so an MCML cell must tak
 
 The measured figures are the worst arcs of tessera_mux2_1 and tessera_maj3_1 at tt and a fanout of one. No candidate reaches the kit at any depth. At depth 7 the widened body as drawn is 2.0 times too slow per cell and the two-stage body 2.7 times, so the three-input functions in one stage are worth more than the two-stage body's faster two-input cells.
 
+## Equal swing and tt 125 °C
+
+The tables above give the two-stage body a 0.30 V swing and the widened body 0.33 V, and they leave out tt at 125 °C, which sign-off runs and which is the worst corner for every candidate. At 0.33 V for all, with tt 125 °C added (four corners, three resistor corners, −10, 0 and +10 mV), every candidate holds the rule:
+
+| Candidate | Worst swing (V) | Where | Worst droop (V) | Least margin (V) |
+|---|---|---|---|---|
+| wide_drawn | 0.2533 | tt 125 °C, res_bcs, −10 mV | 0.0375 | 0.1214 |
+| two_33 (two stages, 0.33 V) | 0.2512 | tt 125 °C, res_bcs, −10 mV | 0.0358 | 0.1700 |
+| two_rt_33 (two stages, 1 kΩ tails, 0.33 V) | 0.2576 | tt 125 °C, res_bcs, −10 mV | 0.0334 | 0.1272 |
+
+At equal swing the two-stage body with 1 kΩ tails takes 155 ps for tessera_buf_1, 220 ps for tessera_mux2_1 and 525 ps for tessera_maj3_1 at tt and a fanout of one, against 228, 324 and 397 ps for the widened body as drawn.
+
 ## Recommendation
 
-Take the widened three-level body. It is the only candidate that holds the steering rule at every corner, resistor corner and bias error (0.263 V least, 0.121 V least tail margin as drawn), holds it in every mismatch sample at ss 125 °C (0.259 V least as drawn, at res_bcs) and still holds at ±20 mV without mismatch. The two-stage body loses the latch hold at ss 125 °C and −10 mV (0.240 V, 0.247 V with a 1 kΩ tail), its inner node reaches only 0.246 V, its mismatch samples fall to 0.239 V at res_bcs, and it doubles the current and the load area of every three-input cell while making those cells 1.7 times slower than the drawn body. The price of the widened body is 22 % to 28 % more delay than the 46-site body (16 % to 24 % in the edited estimate), about 10 % more current from the 0.33 V swing, and 9 more sites.
+Take the widened three-level body, and keep the two-stage body with 1 kΩ tails as the fallback. At equal swing both hold the steering rule, so the choice rests on the other figures. The widened body keeps every three-input function in one stage (397 ps for maj3 against 525 ps), draws one tail current where the two-stage body draws two for a three-input function, and is 55 sites as drawn against an estimated 59 to 62. The two-stage body's two-input cells are about 32 % faster, which is what the row mux2_speed measures: 2.05 times sg13g2_mux2_1 for the widened body now, about 1.4 for the two-stage body. The plan's compact-floorplan factor (1.47 over 2.06) would bring the widened body to about 1.46 against the limit of 1.5, so the compact floorplan must reach 235 ps for tessera_mux2_1 at tt and a fanout of one, or the two-stage body is drawn instead. The price of the widened body is 22 % to 28 % more delay than the 46-site body (16 % to 24 % in the edited estimate), about 10 % more current from the 0.33 V swing, and 9 more sites.
 
 ## Bias scheme
 
@@ -185,6 +197,10 @@ PYTHONPATH=$PWD $PYTHON_EXE -m tessera.layout --out build/gds
 signoff extract signoff/tessera.toml tessera_buf_1 tessera_mux2_1 tessera_maj3_1 tessera_ao21_1 tessera_latch_1
 $PYTHON_EXE -m study.body.sweep --candidates drawn wide two two_rt --out build/study/sweep
 $PYTHON_EXE -m study.body.sweep --candidates wide_drawn --out build/study/sweep_wide_drawn
+$PYTHON_EXE -m study.body.sweep --candidates wide_drawn --out build/study/equal_wide_drawn    # now with tt_hot
+$PYTHON_EXE -m study.body.sweep --candidates two_33 --out build/study/equal_two_33
+$PYTHON_EXE -m study.body.sweep --candidates two_rt_33 --out build/study/equal_two_rt_33
+$PYTHON_EXE -m study.body.delay --candidates two_rt_33 --corners tt --fanouts 1 --out build/study/delay_equal
 $PYTHON_EXE -m study.body.sweep --candidates wide two_rt --errors -20 20 --out build/study/sweep20
 $PYTHON_EXE -m study.body.sweep --corners ss_hot --resistors res_bcs --errors -10 --settle-ns 200 --out build/study/hold200
 $PYTHON_EXE -m study.body.sweep --candidates wide two_rt drawn --corners ss_hot --resistors res_wcs res_bcs \
