@@ -49,7 +49,7 @@ The layout holds two programming channels of Metal2 columns at the site pitch. E
 
 HI is tied to the VDD rail (device on) and LO to both VSS rails (device off). A level that a function does not use is tied so that the current takes branch 0, and pairs that no current can reach have both gates on LO. A column that no port uses is tied to the VDD rail by one Via1, so no metal floats. Port names are text labels on the columns. The pin markers are the same on every column of every cell, so two programmed cells differ in Via1 alone, which `tests/test_xor.py` checks on every pair.
 
-The floorplan from left to right is the lower-level channel (six columns), the bottom and middle pairs with the tail, the top pairs, the top-level channel (eight columns) and the load resistors. No device diffusion lies near the side edges, where a kit neighbour's NWell and pSD reach into the cell; only the substrate tap strips under the VSS rails run the full width, as in the kit's cells. All figures of the frame are in `tech/template.toml`, and every spacing, width and enclosure that the layout scripts use is in `tech/rules.toml` under the kit deck's rule names.
+The floorplan from left to right is the lower-level channel (six columns), the bottom and middle pairs with the tail, the upright tail resistor beside the tail, the top pairs, the top-level channel (eight columns) and the load resistors. No device diffusion lies near the side edges, where a kit neighbour's NWell and pSD reach into the cell; only the substrate tap strips under the VSS rails run the full width, as in the kit's cells. All figures of the frame are in `tech/template.toml`, and every spacing, width and enclosure that the layout scripts use is in `tech/rules.toml` under the kit deck's rule names.
 
 ## Set-up and use
 
