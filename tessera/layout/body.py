@@ -186,26 +186,11 @@ class Body(Frame):
 
         # Place the body clear of the VBN poly bar by a head and the poly spacing
         bar_right = self.vbn_x + self.pad / 2
-        head = rules["Rppd_c"] + self.cont + rules["Cnt_d"]
         link = round_up(pad_right + rules["M1_b"], rules["grid"])
         x = round_up(max(bar_right + rules["Gat_b"], link + rules["M1_a"] + rules["M1_b"]), rules["grid"])
         bottom, top = TAIL_RESISTOR_BOTTOM, TAIL_RESISTOR_BOTTOM + TAIL_RESISTOR_LENGTH
-        implant = head + rules["Rppd_b"]
-        for layer in ("pSD", "EXTBlock"):
-            canvas.box(layer, x - rules["Rppd_b"], bottom - implant, x + TAIL_RESISTOR_WIDTH + rules["Rppd_b"], top + implant)
-        for layer in ("EXTBlock", "SalBlock"):
-            canvas.box(layer, x - rules["Sal_c"], bottom, x + TAIL_RESISTOR_WIDTH + rules["Sal_c"], top)
-        canvas.box("PolyRes", x, bottom, x + TAIL_RESISTOR_WIDTH, top)
-        canvas.box("GatPoly", x, bottom - head, x + TAIL_RESISTOR_WIDTH, top + head)
-        inset = self.rppd_inset()
-        pads = {}
-        for end, sign in ((bottom, -1), (top, 1)):
-            near = end + sign * rules["Rppd_c"]
-            far = near + sign * self.cont
-            canvas.box("Cont", x + rules["Cnt_d"], min(near, far), x + TAIL_RESISTOR_WIDTH - rules["Cnt_d"], max(near, far))
-            pads[sign] = (x + inset, min(near, far) - rules["M1_c1"], x + TAIL_RESISTOR_WIDTH - inset,
-                          max(near, far) + rules["M1_c1"])
-            canvas.box("Metal1", *pads[sign])
+        segment, _ = self.rppd_segments([x], TAIL_RESISTOR_WIDTH, bottom, top)
+        pads = {sign: segment[0, sign] for sign in (-1, 1)}
 
         # Tie the lower head to the VSS rail
         x1, y1, x2, _ = pads[-1]
@@ -213,8 +198,7 @@ class Body(Frame):
 
         # Join the upper head to the source strip, round the VBN pad
         half = self.cont / 2
-        self.source_right = link + rules["M1_a"]
-        canvas.box("Metal1", LOW_ACTIV_X + BOTTOM_WIDTH / 2, source_y - half, self.source_right, source_y + half)
+        canvas.box("Metal1", LOW_ACTIV_X + BOTTOM_WIDTH / 2, source_y - half, link + rules["M1_a"], source_y + half)
         canvas.box("Metal1", link, source_y - half, link + rules["M1_a"], pads[1][3])
         canvas.box("Metal1", link, pads[1][1], pads[1][2], pads[1][3])
 
