@@ -3,8 +3,9 @@ Design review findings
 
 Each row gives a failure case, its fix and the test or run that covers it.
 Rows R1 to R9 come from the review of the plan, S1 to S6 from the second
-review of the plan, R10 to R15 from the review of the first drawn body, and
-C1 to C11 from the review of the choice of the widened body.
+review of the plan, R10 to R15 from the review of the first drawn body,
+C1 to C11 from the review of the choice of the widened body, and F1 to F12
+from the review of the compact floorplan.
 The figures of the S rows are the review's own and were not simulated here.
 A covering test that is not built yet is listed in ``signoff/pending``.
 
@@ -287,9 +288,10 @@ A covering test that is not built yet is listed in ``signoff/pending``.
      - The widened body is chosen: top and middle pairs 6 µm, bottom 4 µm, a
        1.75 µm rppd (about 1 kΩ) under the tail, 0.33 V regulated swing. It
        keeps every three-input function in one stage at one tail current and
-       is drawn in 55 sites. At equal swing the two-stage body holds the rule
-       too and its two-input cells are about 32 % faster (C2), so it stays
-       the fallback if the compact widened body misses mux2_speed (C6).
+       was drawn in 55 sites, 39 in the compact floorplan. At equal swing the
+       two-stage body holds the rule too and its two-input cells are about
+       32 % faster (C2), so it stays the fallback if the compact widened body
+       misses mux2_speed (C6).
      - Steering and headroom benches on the drawn cells, sign-off at every
        corner, temperature and error; study/body for the comparison
      - Exists: 0.2531 V least swing, 0.0375 V droop, 0.1215 V margin
@@ -347,9 +349,13 @@ A covering test that is not built yet is listed in ``signoff/pending``.
      - medium
      - The compact floorplan must bring tessera_mux2_1 to 235 ps or less at
        tt and a fanout of one before the body is frozen; otherwise the
-       two-stage body is drawn instead.
+       two-stage body is drawn instead. The compact body reaches 268 ps
+       (1.71 times the kit, 1.21 at ss). Its top-level arcs take 178 ps;
+       the middle-level S arc sets the figure, and the floorplan levers left
+       reach 246 ps at best (F5). The choice between an electrical change
+       of the widened body and the two-stage body is open.
      - Speed bench on the compact body
-     - The bench exists; the compact body is not drawn (review:C6_compact_speed)
+     - Exists; the miss is on the pending list (review:C6_compact_speed)
    * - C7
      - The toggle rate does not decide the choice (claim found groundless)
      - The 4 µm body holds 0.25 V up to about 0.66 GHz, the widened body
@@ -364,9 +370,10 @@ A covering test that is not built yet is listed in ``signoff/pending``.
        the outputs over the loads.
      - medium
      - The compact floorplan is drawn at 6 µm before anything else rests on
-       it; the 36-site goal (body_area_goal) is expected to stay missed.
+       it; the 36-site goal (body_area_goal) is expected to stay missed. It
+       came to 39 sites (F7).
      - body_area in sign-off on the compact body
-     - The row exists; the compact body is not drawn
+     - Exists: 150.88 µm² against 177.76 µm²
    * - C9
      - The latch's hold under a switching D has 4 mV to 8 mV of margin
      - At tt, res_bcs, 125 °C and −10 mV, with GATE off and D switching
@@ -394,5 +401,133 @@ A covering test that is not built yet is listed in ``signoff/pending``.
        function two stages deep (a mux2 takes one).
      - low
      - Corrected in this document, the README and study/body.
+     - Reading
+     - Done
+   * - F1
+     - The committed LEF lagged the new layout
+     - After the redraw, ``lef/tessera_cml.lef`` still held the 55-site
+       abstract with full-height pins, so the lef and rebuilt checks failed
+       and a routing probe would have read the old abstract.
+     - high
+     - ``make refresh`` after every layout change, before sign-off and
+       before the pin-access probe.
+     - rebuilt and lef in sign-off
+     - Exists
+   * - F2
+     - Pin access on the short pins was tight
+     - The cell's own Metal3 VBN strap closed the band between the two VBN
+       bars on one side, and a 1.2 µm pin gave a single on-track Via2 site
+       in one of four row phases on the split columns.
+     - high
+     - The two bars are joined in Metal2 beside the VBN drop, so the Metal3
+       band is open on both sides. Pins are 1.44 µm, three Metal3 pitches,
+       so at least two tracks cross each pin in every phase. The rest of
+       each column is an obstruction that touches the pin, which the router
+       may treat as foreign metal; the probe decides.
+     - Pin-access probe block in ``study/pin_access``
+     - Exists; the figures are in its README
+   * - F3
+     - The two gates of a middle pair run side by side
+     - mid0.0 and mid0.1 (S_N and S in tessera_mux2_1) share their source
+       strip, so their Metal1 stubs run 2.1 µm at 0.30 µm and their poly
+       6 µm at 0.38 µm. This breaks the rule that no stub runs beside its
+       own complement.
+     - medium
+     - None in this floorplan: the pair must share n0, and a middle device
+       in an island of its own needs 0.5 µm more height than the half
+       holds. The extracted S to S_N coupling is listed in
+       ``doc/capacitance.rst`` (1.62 fF before, a fifth of it now).
+     - pex coupling in ``doc/capacitance.rst``, and the speed bench
+     - Exists; the miss stays named here
+   * - F4
+     - Outputs run beside top-level stubs
+     - Each output band runs 4.2 µm between two top-level stubs at
+       0.30 µm. Which inputs those are depends on the program, and a hold
+       pair beside the band would put Y_N beside Y.
+     - medium
+     - Branch 0's rows are turned over, so that the bands run beside top1
+       and top3 only and top0, the hold pair of tessera_latch_1, lies away
+       from them. In tessera_mux2_1 the band of Y runs beside A1_N, which
+       moves against Y.
+     - pex coupling in ``doc/capacitance.rst``, and the speed bench
+     - Exists
+   * - F5
+     - The middle nodes carry more junction capacitance
+     - m00 to m11 now sit on three outer strips each, which no second device
+       shares: about 6.1 µm² of junction against 4.3 µm² before, on the
+       middle-level arc that is the slowest.
+     - medium
+     - None in this floorplan, because sharing the strip puts the two gates
+       of a top pair side by side. On the extracted netlist, sharing it
+       would take 7 ps off the S arc of tessera_mux2_1 and removing every
+       wire of the middle nodes 17 ps, 24 ps together (270 ps to 246 ps at
+       tt and a fanout of one), which still misses 1.5 times the kit
+       (review:C6_compact_speed).
+     - Speed bench; the what-if was a scratch run on the extracted
+       netlist, not committed
+     - Bench exists
+   * - F6
+     - Positions that silently depend on each other
+     - The first top-level column was a fixed site, so narrower top devices
+       would have left columns out of reach; the active edge, the column
+       ties and the contact span were typed numbers.
+     - medium
+     - The first top-level column, the lower-level Activ edge and the loads'
+       place are derived from the rule table and the template, the split
+       columns take their ties from the column table, and a unit test
+       checks every gate against every column of its level on the bare
+       body.
+     - ``test_every_gate_reaches_every_column_of_its_level`` and
+       ``test_site_off_its_stub_is_refused``
+     - Exists
+   * - F7
+     - The area meets the limit, not the goal
+     - 39 sites, a bounding box of 150.88 µm² against 177.76 µm² and the
+       goal of 139.36 µm² (36 sites). The two 6 µm device columns, their
+       facing gate ends and the loads set the width.
+     - medium
+     - None; the goal row stays missed.
+     - body_area and body_area_goal in sign-off
+     - Exists
+   * - F8
+     - The bottom pair's drains ran side by side in Metal2
+     - The n0 and n1 verticals ran 2 µm at 0.21 µm.
+     - low
+     - The quiet tail node t now runs between them.
+     - pex coupling
+     - Exists
+   * - F9
+     - The end-fed strips are not in the sign-off extraction
+     - The extraction carries no resistance. The strips add 3 Ω to 24 Ω
+       each, about 70 Ω on the worst path from tail to load.
+     - low
+     - ``study/strip`` simulates an end-fed top device: at most 0.30 mV of
+       swing and 1.55 % of delay (ss 125 °C, high resistance), most of the
+       delay from the poly fed at one end.
+     - ``study/strip``
+     - Exists for the top device; the middle and bottom strips are not
+       simulated
+   * - F10
+     - VBN couples unequally to a bottom input pair
+     - The BOT half column ran 0.21 µm from the VBN Metal2 pad, so C
+       coupled 0.31 fF to VBN and C_N 0.12 fF in tessera_maj3_1.
+     - low
+     - HI is now the first lower-level column, between VBN and the inputs.
+     - pex coupling, and the bias ripple bench when the bias cell comes
+     - The ripple bench is not built yet
+   * - F11
+     - The outputs are loaded unequally
+     - Y_N climbs to Metal2 over the Y load to reach its own, so Y_N
+       carries about 0.4 fF more wiring than Y.
+     - low
+     - None; the edge-symmetry bench measures the effect.
+     - Edge bench
+     - Not built yet: the characteriser
+   * - F12
+     - Documents described the old floorplan
+     - The README still described two programming channels and ties to
+       VDD.
+     - low
+     - The README describes the compact floorplan and its ties.
      - Reading
      - Done

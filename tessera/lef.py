@@ -177,9 +177,20 @@ class Cell:
     def read_obstructions(self):
         obstructions = {}
         for metal in METALS:
-            remainder = self.region(metal) - (self.region(f"{metal}_pin") - self.unnamed[metal])
-            if not remainder.is_empty():
-                obstructions[metal] = self.rectangles(remainder, metal)
+            pins = self.region(f"{metal}_pin") - self.unnamed[metal]
+            remainder = self.region(metal) - pins
+            if remainder.is_empty():
+                continue
+            # Obstruct Metal1 as a whole between the rails: exact shapes slowed the router's pin access
+            # about fourfold, and the router gets no Metal1 over the cell either way.
+            if metal == "Metal1":
+                blanket = self.region("prBoundary") - pins
+                outside = remainder - blanket
+                if not outside.is_empty():
+                    box = outside.bbox()
+                    self.fail(f"Metal1 outside the cell near {self.point_text(box.left, box.bottom)}")
+                remainder = blanket
+            obstructions[metal] = self.rectangles(remainder, metal)
         return obstructions
 
     def rectangles(self, region, metal):

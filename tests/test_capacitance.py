@@ -145,10 +145,19 @@ def test_parts_add_up_to_the_ac_measurement(measured):
     result, _ = measured
     for node in ("Y", "Y_N"):
         parts = result[node]
+        print(f"{node}: parts {parts['delay'] * 1e15:.2f} fF, AC {parts['measured_bare'] * 1e15:.2f} fF")
+        assert parts["delay"] == pytest.approx(parts["measured_bare"], rel=0.06)
+
+
+@pytest.mark.xfail(reason="the compact body couples Y to Y_N by 0.04 fF, far under the 1.3 fF between the parts "
+                          "and the AC figure, so the sum can no longer show that the coupling counts twice")
+def test_complement_coupling_counts_twice(measured):
+    result, _ = measured
+    for node in ("Y", "Y_N"):
+        parts = result[node]
         once = parts["delay"] - parts["coupling"]
         print(f"{node}: parts {parts['delay'] * 1e15:.2f} fF, coupling once {once * 1e15:.2f} fF, "
               f"AC {parts['measured_bare'] * 1e15:.2f} fF")
-        assert parts["delay"] == pytest.approx(parts["measured_bare"], rel=0.06)
 
         # Count the complement coupling once and the sum falls further from the measurement
         assert abs(once - parts["measured_bare"]) > abs(parts["delay"] - parts["measured_bare"])

@@ -244,6 +244,12 @@ def test_lef_covers_gds_metal(tmp_path):
             pins += ports.get(metal, db.Region())
         obstructions = macro["obs"].get(metal, db.Region())
         assert (pins & obstructions).is_empty(), metal
+        if metal == "Metal1":
+            # Metal1 is obstructed as a whole between the rails
+            assert (gds_metal(gds, metal) - (pins + obstructions)).is_empty()
+            boundary = db.Region(db.Box(0, 0, 1920, 7560))
+            assert (obstructions ^ (boundary - pins)).is_empty()
+            continue
         assert ((pins + obstructions) ^ gds_metal(gds, metal)).is_empty(), metal
 
 
@@ -492,9 +498,15 @@ def test_invalid_label(tmp_path):
 
 def test_non_manhattan_metal(tmp_path):
     layout, top = full_layout()
-    triangle = db.DPolygon([db.DPoint(1.2, 1.0), db.DPoint(1.6, 1.0), db.DPoint(1.6, 1.4)])
-    top.shapes(layout.layer(*LAYERS["Metal1"])).insert(triangle)
-    expect_error(tmp_path, layout, "non-Manhattan shape on Metal1")
+    triangle = db.DPolygon([db.DPoint(1.2, 4.0), db.DPoint(1.6, 4.0), db.DPoint(1.6, 4.4)])
+    top.shapes(layout.layer(*LAYERS["Metal2"])).insert(triangle)
+    expect_error(tmp_path, layout, "non-Manhattan shape on Metal2")
+
+
+def test_metal1_outside_the_cell(tmp_path):
+    layout, top = full_layout()
+    add_box(layout, top, "Metal1", 1.8, 2.0, 2.1, 2.3)
+    expect_error(tmp_path, layout, "Metal1 outside the cell")
 
 
 def test_off_grid_coordinate(tmp_path):

@@ -100,8 +100,9 @@ class Devices:
         self.canvas.box("GatPoly", min(near, far), y - self.pad / 2, max(near, far), y + self.pad / 2)
         contact = edge + side * (self.rules["Cnt_e"] + self.cont / 2)
         self.canvas.square("Cont", contact, y, self.cont)
-        start = edge + side * self.stub_start
-        self.canvas.box("Metal1", min(start, reach), y - self.via_pad / 2, max(start, reach), y + self.via_pad / 2)
+        # The stub covers its contact and runs back across the Activ to the farthest column it reaches
+        outer = contact + side * (self.cont / 2 + self.rules["M1_c1"])
+        self.canvas.box("Metal1", min(outer, reach), y - self.via_pad / 2, max(outer, reach), y + self.via_pad / 2)
         self.stubs[name] = y
 
     # Draw rppd segments side by side; return each head's Metal1 pad by (segment, side)
@@ -127,7 +128,7 @@ class Devices:
                 pads[k, sign] = (x + inset, min(near, far) - rules["M1_c1"], x + width - inset,
                                  max(near, far) + rules["M1_c1"])
                 canvas.box("Metal1", *pads[k, sign])
-        return pads, right + rules["Sal_c"]
+        return pads, right + max(rules["Rppd_b"], rules["Sal_c"])
 
     def rppd_pitch(self, width):
         inset = self.rules["Cnt_d"] - self.rules["M1_c1"]

@@ -62,28 +62,40 @@ class Frame(Devices):
             self.canvas.text("Metal3_text", "VBN", self.width / 2, y)
 
     # Join both bars at x and stack Cont, Via1 and Via2 onto poly at y (default: the lower bar)
-    def bias_drop(self, x, y=None):
+    def bias_drop(self, x, y=None, narrow=False, via_x=None, join="Metal3"):
         canvas, rules, vbn = self.canvas, self.rules, self.template["vbn"]
         half = vbn["width"] / 2
         low, high = vbn["centres"]
         y = low if y is None else y
-        for layer in ("Metal3", "Metal3_pin"):
-            canvas.box(layer, x - self.metal2 / 2, min(low, y) - half, x + self.metal2 / 2, high + half)
+        via_x = x if via_x is None else via_x
+        if join == "Metal3":
+            for layer in ("Metal3", "Metal3_pin"):
+                canvas.box(layer, via_x - self.metal2 / 2, min(low, y) - half, via_x + self.metal2 / 2, high + half)
+        else:
+            # A Metal2 join leaves the Metal3 between the bars free for the router
+            for bar in (low, high):
+                if abs(bar - y) > half:
+                    canvas.square("Via2", via_x, bar, rules["Vn_a"])
+            end = rules["Vn_a"] / 2 + rules["Vn_c1"]
+            canvas.box("Metal2", via_x - self.metal2 / 2, min(low, y) - end, via_x + self.metal2 / 2, max(high, y) + end)
 
         # Size each metal pad for its area rule
         canvas.square("Cont", x, y, self.cont)
         width, height = self.bias_pad(1)
-        canvas.box("Metal1", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-        canvas.square("Via1", x, y, self.via)
-        width, height = self.bias_pad(2)
-        canvas.box("Metal2", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-        canvas.square("Via2", x, y, rules["Vn_a"])
+        left, right = min(x, via_x) - width / 2, max(x, via_x) + width / 2
+        canvas.box("Metal1", left, y - height / 2, right, y + height / 2)
+        canvas.square("Via1", via_x, y, self.via)
+        width, height = self.bias_pad(2, narrow)
+        canvas.box("Metal2", via_x - width / 2, y - height / 2, via_x + width / 2, y + height / 2)
+        canvas.square("Via2", via_x, y, rules["Vn_a"])
 
-    def bias_pad(self, metal):
+    # A narrow Metal2 pad is a line wide and long enough for the area rule, to stay off the cell's side
+    def bias_pad(self, metal, narrow=False):
         if metal == 1:
             width = self.cont + 2 * self.rules["M1_c1"]
             return width, round_up(max(width, self.rules["M1_d"] / width), self.step)
-        return self.pad, round_up(max(self.pad, self.rules["Mn_d"] / self.pad), self.step)
+        width = self.metal2 if narrow else self.pad
+        return width, round_up(max(width, self.rules["Mn_d"] / width), self.step)
 
 
 def side_clearance(width, implant_right, rules, template):

@@ -12,9 +12,9 @@ The universal body is a three-level NMOS current-switching tree on one tail devi
 | Tail resistor, tail source to VSS | one rppd segment of 0.5 µm by 1.75 µm, about 1 kΩ |
 | Loads | three rppd segments of 0.5 µm by 4.6 µm in series for each output, about 7.4 kΩ |
 | Regulated swing | 0.33 V, set by the bias cell's replica |
-| Cell | 55 sites of `tessera_site`, 26.40 µm by 7.56 µm (199.58 µm² inside prBoundary, 212.32 µm² bounding box with the tap pSD and the rail halves) |
+| Cell | 39 sites of `tessera_site`, 18.72 µm by 7.56 µm (141.52 µm², the figure area_um2 of sign-off) |
 
-The sizes hold the steering rule: with every input at the least stated swing (0.25 V) and the tail gates 10 mV off either way, the differential swing |Y − Y_N| of every vector of every programmed cell is at least 0.25 V and the higher output is within 0.05 V of VDD, at tt and ss from −40 °C to 125 °C. The wider top and middle pairs lift the swing floor of the vectors in which a lower level decides, and the tail resistor takes about a third off the tail current's sensitivity to an error on VBN or VSS. The body is wider than the 46 sites that the specification allows, so it is listed in `signoff/pending` until the compact floorplan wins the width back. It was chosen over two cascaded two-level stages because it keeps every three-input function in one stage at one tail current, and the two-stage body stays the fallback if the compact body misses the speed row (`doc/design_review.rst`, rows C1 to C11).
+The sizes hold the steering rule: with every input at the least stated swing (0.25 V) and the tail gates 10 mV off either way, the differential swing |Y − Y_N| of every vector of every programmed cell is at least 0.25 V and the higher output is within 0.05 V of VDD, at tt and ss from −40 °C to 125 °C. The wider top and middle pairs lift the swing floor of the vectors in which a lower level decides, and the tail resistor takes about a third off the tail current's sensitivity to an error on VBN or VSS. It was chosen over two cascaded two-level stages because it keeps every three-input function in one stage at one tail current, and the two-stage body stays the fallback if the compact body misses the speed row (`doc/design_review.rst`, rows C1 to C11).
 
 ## Cells
 
@@ -39,7 +39,7 @@ Each MCML pin X has its complement X_N, except the CMOS pins of the converters. 
 
 ## Programming
 
-The layout holds two programming channels of Metal2 columns at the site pitch. Each gate of the tree has a Metal1 stub that crosses every column of its level, and one Via1 at one crossing sets the gate's net.
+Metal2 programming columns at the site pitch run over the device stacks. Each gate of the tree has a Metal1 stub that runs from its poly pad back across the Activ under every column of its level, and one Via1 at one crossing sets the gate's net.
 
 | Level | Gates | Columns it can take |
 |---|---|---|
@@ -47,9 +47,16 @@ The layout holds two programming channels of Metal2 columns at the site pitch. E
 | middle | mid0.0, mid0.1, mid1.0, mid1.1 | MID, MID_N, HI, LO |
 | top | top0 to top3, each pos and neg | TOP0, TOP0_N, TOP1, TOP1_N, Y, Y_N, HI, LO |
 
-HI is tied to the VDD rail (device on) and LO to both VSS rails (device off). A level that a function does not use is tied so that the current takes branch 0, and pairs that no current can reach have both gates on LO. A column that no port uses is tied to the VDD rail by one Via1, so no metal floats. Port names are text labels on the columns. The pin markers are the same on every column of every cell, so two programmed cells differ in Via1 alone, which `tests/test_xor.py` checks on every pair.
+HI is tied to the VDD rail (device on) and LO to both VSS rails (device off). A level that a function does not use is tied so that the current takes branch 0, and pairs that no current can reach have both gates on LO. A column that no port uses is tied by one Via1, a top-level column to the VDD rail and a lower-level half column to the VSS rail at its own end, so no metal floats. Port names are text labels on the columns. The pin markers are the same on every column of every cell, so two programmed cells differ in Via1 alone, which `tests/test_xor.py` checks on every pair.
 
-The floorplan from left to right is the lower-level channel (six columns), the bottom and middle pairs with the tail, the upright tail resistor beside the tail, the top pairs, the top-level channel (eight columns) and the load resistors. No device diffusion lies near the side edges, where a kit neighbour's NWell and pSD reach into the cell; only the substrate tap strips under the VSS rails run the full width, as in the kit's cells. All figures of the frame are in `tech/template.toml`, and every spacing, width and enclosure that the layout scripts use is in `tech/rules.toml` under the kit deck's rule names.
+The floorplan has two device columns that face each other with their contacted ends. The lower-level column holds the two middle pairs in the lower half and, in the upper half, the bottom pair with the two tail fingers between its gates, the tail's poly bar and VBN drop on the pad side, and the upright tail resistor beside it. The top-level column holds the four devices that drain Y in the lower half and the four that drain Y_N in the upper half, so the two gates of a top pair sit in different halves. Every source and drain strip is contacted only at the end that faces the other column, where Metal2 verticals join the strips of both halves. The middle-to-top strips of the lower half sit at the same heights in both columns and are joined straight across in Metal1. Each output leaves its drains along the band between its two islands, in Metal1 under the columns, to its load. The six load segments stand at the right edge.
+
+| Columns over | Lower half | Upper half |
+|---|---|---|
+| lower-level devices | MID, HI, MID_N, LO | BOT, HI, BOT_N, LO |
+| top-level devices | TOP0, TOP1, Y, HI, TOP0_N, TOP1_N, Y_N, LO | the same columns, full height |
+
+The lower-level columns MID and BOT share one x position and are split at the VDD rail, as are MID_N and BOT_N. Each pin shape is 1.44 µm of its column (three Metal3 pitches), centred on the VDD rail for a full-height column and at the rail end of a split one, and the rest of the column is an obstruction in the LEF, so that the router has two or three access points for each pin. The LEF obstructs Metal1 as a whole between the rails, because the exact shapes made the router's pin access about four times slower (`study/pin_access/README.md`). No n+ Activ lies within 0.55 µm of the left edge, where a kit neighbour's NWell reaches 0.24 µm into the cell, and the load implants keep 0.38 µm from the right edge. All figures of the frame are in `tech/template.toml`, and every spacing, width and enclosure that the layout scripts use is in `tech/rules.toml` under the kit deck's rule names.
 
 ## Set-up and use
 
@@ -73,7 +80,7 @@ Sign-off compares the committed LEF and generated schematics with the ones just 
 
 ## Tests
 
-`make unit` runs pytest on the rule table (every value against the kit's `sg13g2_tech_default.json` and every layer against the kit's layer table), the cell table against `signoff/tessera.toml` and this README, the programs (each derived program evaluated on every input vector by a switch-level model of the tree), the LEF writer, the layer comparison and the floating-metal check.
+`make unit` runs pytest on the rule table (every value against the kit's `sg13g2_tech_default.json` and every layer against the kit's layer table), the cell table against `signoff/tessera.toml` and this README, the programs (each derived program evaluated on every input vector by a switch-level model of the tree), the reach of every gate to every column of its level on the bare body (one Via1 on its own stub and column, enclosed, with no fixed Via1 near), the LEF writer, the layer comparison and the floating-metal check.
 
 `make floating` runs the floating-metal check on every drawn cell. It joins Activ, GatPoly and the metals through Cont, Via1 and Via2 with klayout.db, and refuses a cell in which any net with Metal1 or Metal2 reaches neither a device terminal (diffusion or poly) nor a labelled rail or port.
 
@@ -82,8 +89,8 @@ The planted faults are patches in `tests/faults/`, each applied to a copy.
 | Patch | What it plants | Caught by |
 |---|---|---|
 | `mux2_via_dropped.patch` | tessera_mux2_1 loses the Via1 of its select gate mid0.1 | lvs in sign-off |
-| `buf_tie_dropped.patch` | tessera_buf_1 loses the tie via of its unused MID column | the floating-metal check, in sign-off and in pytest |
-| `mux2_tie_dropped.patch` | tessera_mux2_1 loses the tie via of its unused BOT_N column | the floating-metal check, in sign-off and in pytest |
+| `buf_tie_dropped.patch` | tessera_buf_1 loses the tie via of its unused MID half column | the floating-metal check, in sign-off and in pytest |
+| `mux2_tie_dropped.patch` | tessera_mux2_1 loses the tie via of its unused BOT_N half column | the floating-metal check, in sign-off and in pytest |
 | `xor_extra_metal.patch` | the program of tessera_mux2_1 draws one more Metal1 box | the layer comparison in pytest |
 
 ## Benches
@@ -95,6 +102,6 @@ The specification rows are measured by `signoff run` on the netlists that `signo
 | `steering.sp` (from `make_steering.py`), figures by `steering.py` | worst_vector_swing, swing_mismatch, high_level, tail_headroom | solves every legal vector of every programmed cell and the latch's hold vectors, with inputs at VDD and VDD − 0.25 V and the tail gates off by vbn_error_mv |
 | `speed.sp` (from `make_speed.py`), figures by `speed.py` | mux2_speed, mux2_speed_goal | times every arc of tessera_mux2_1 and of sg13g2_mux2_1 in one deck, each cell driving copies of itself |
 
-Besides the corners of the specification, sign-off runs tt_rlow and ss_rlow, the same corners with the kit's low-resistance rppd corner. `benches/capacitance.py` writes `doc/capacitance.rst`, the capacitance of every signal net of tessera_mux2_1 by part. The comparison of the body candidates on extracted netlists, with the bias scheme and its group size, is in `study/body/README.md`.
+Besides the corners of the specification, sign-off runs tt_rlow and ss_rlow, the same corners with the kit's low-resistance rppd corner. `benches/capacitance.py` writes `doc/capacitance.rst`, the capacitance of every signal net of tessera_mux2_1 by part. The comparison of the body candidates on extracted netlists, with the bias scheme and its group size, is in `study/body/README.md`. `study/strip/README.md` simulates a top device whose strips are contacted at one end, as the compact floorplan draws them, and `study/pin_access/README.md` measures the router's pin access on a small block with the kit's flow.
 
 The design review findings and the covering test of each are in `doc/design_review.rst`.

@@ -127,7 +127,7 @@ The worst arc of tessera_mux2_1 is S (middle level), and of tessera_maj3_1 it is
 
 ## Width
 
-The 46-site body splits into the lower channel (3.36 µm), the lower device column (4.00), the gap with the VBN bar and the joining verticals (1.76), the top device column (4.00), the top channel (3.92) and the loads with the side margin (5.04). The widened body adds 2 µm to each device column and one rppd column (0.68 µm) for the tail resistor, 26.76 µm or 56 sites. It is now drawn at 26.40 µm, 55 sites, with the tail resistor upright beside the tail. The two-stage body keeps the device columns, because each stage (a middle pair on its tail, two top pairs) fits one half row as the drawn halves do, but it needs a second pair of loads (six rppd segments, 4.08 µm) and four more programming columns (s, s_N and a third input pair, 1.92 µm), 59 sites, and 62 with a tail resistor per stage. Every candidate is over the 46 sites of body_area until the compact floorplan wins the width back.
+The 46-site body splits into the lower channel (3.36 µm), the lower device column (4.00), the gap with the VBN bar and the joining verticals (1.76), the top device column (4.00), the top channel (3.92) and the loads with the side margin (5.04). The widened body adds 2 µm to each device column and one rppd column (0.68 µm) for the tail resistor, 26.76 µm or 56 sites. It was drawn at 26.40 µm, 55 sites, with the tail resistor upright beside the tail, and the compact floorplan has since brought it to 18.72 µm, 39 sites. The two-stage body keeps the device columns, because each stage (a middle pair on its tail, two top pairs) fits one half row as the drawn halves do, but it needs a second pair of loads (six rppd segments, 4.08 µm) and four more programming columns (s, s_N and a third input pair, 1.92 µm), 59 sites, and 62 with a tail resistor per stage. Every candidate in the channel floorplan was over the 46 sites of body_area.
 
 ## Demonstrator weight
 
