@@ -89,6 +89,7 @@ The planted faults are patches in `tests/faults/`, each applied to a copy.
 | Patch | What it plants | Caught by |
 |---|---|---|
 | `mux2_via_dropped.patch` | tessera_mux2_1 loses the Via1 of its select gate mid0.1 | lvs in sign-off |
+| `vbn_short_vdd.patch` | a Metal3, Via2 and Via1 stack joins the upper VBN bar of tessera_buf_1 to the VDD rail | lvs in sign-off |
 | `buf_tie_dropped.patch` | tessera_buf_1 loses the tie via of its unused MID half column | the floating-metal check, in sign-off and in pytest |
 | `mux2_tie_dropped.patch` | tessera_mux2_1 loses the tie via of its unused BOT_N half column | the floating-metal check, in sign-off and in pytest |
 | `xor_extra_metal.patch` | the program of tessera_mux2_1 draws one more Metal1 box | the layer comparison in pytest |
