@@ -352,8 +352,12 @@ A covering test that is not built yet is listed in ``signoff/pending``.
        two-stage body is drawn instead. The compact body reaches 268 ps
        (1.71 times the kit, 1.21 at ss). Its top-level arcs take 178 ps;
        the middle-level S arc sets the figure, and the floorplan levers left
-       reach 246 ps at best (F5). The choice between an electrical change
-       of the widened body and the two-stage body is open.
+       reach 246 ps at best (F5). Narrower top pairs, tried on the
+       extracted netlists with the wiring kept, give 1.56, 1.48 and 1.40
+       times the kit at 5, 4.5 and 4 µm, but the worst steering swing at
+       tt_rlow, 125 °C and −10 mV falls to 0.2460, 0.2409 and 0.2343 V
+       (0.2531 V at 6 µm). The choice between such a change with another
+       steering fix and the two-stage body is open.
      - Speed bench on the compact body
      - Exists; the miss is on the pending list (review:C6_compact_speed)
    * - C7
