@@ -8,12 +8,18 @@ from pathlib import Path
 
 STARTUP_FILE = "startup.txt"
 LOOP_FILE = "loop.txt"
-SWITCH_US = 4.0
+RIPPLE_FILE = "ripple.txt"
+STARTUP_END_US = 4.0
+SWITCH_NS = 1
 RIPPLE_WINDOW_NS = 12
-# VBN is settled once it stays within this share of its final value
+# VBN is settled once it stays within this share of its final value, read at the end of the start-up run
 SETTLED = 0.01
-# The final value is read this long before the cells start to switch
-FINAL_BEFORE_NS = 10
+# VBN must have settled this long before the end, or the final value is not final
+SETTLE_GUARD_US = 1.0
+# Ends of a run that fall short by less than this are taken as reached
+END_SLACK = 1e-12
+# VBN below this when the cells switch means the ripple run did not start from the bias
+LEAST_VBN = 0.2
 # Phase of the loop gain at the lowest frequency; more means a sign error or no loop
 LOW_PHASE_DEG = 30
 
@@ -33,7 +39,7 @@ def number(text, where):
 
 
 def table(path, columns):
-    """Rows of a wrdata file with pairs of columns that share their first one."""
+    """Rows of a wrdata file, in pairs of columns that share their first one."""
     if not path.exists():
         raise BenchError(f"no {path.name} in {path.parent}")
     rows = []
@@ -68,7 +74,7 @@ def interpolate(x, xs, ys):
 
 def settling_time(times, values, final_time):
     """First time after which the value stays within SETTLED of its value at final_time."""
-    final = interpolate(final_time, times, values)
+    final = interpolate(min(final_time, times[-1]), times, values)
     if final <= 0:
         raise BenchError(f"VBN settles at {final:g} V, not above 0 V")
     band = SETTLED * final
@@ -78,29 +84,33 @@ def settling_time(times, values, final_time):
             break
         if abs(value - final) > band:
             settled = time
-    if settled >= final_time:
-        raise BenchError("VBN never settles before the cells switch")
+    if settled >= final_time - SETTLE_GUARD_US * 1e-6:
+        raise BenchError(f"VBN never settles more than {SETTLE_GUARD_US:g} us before the end of the start-up run")
     later = [time for time in times if time > settled]
     return later[0]
 
 
 def startup_us(rows):
     times = [row[0] for row in rows]
-    final_time = SWITCH_US * 1e-6 - FINAL_BEFORE_NS * 1e-9
+    final_time = STARTUP_END_US * 1e-6
+    if times[-1] < final_time - END_SLACK:
+        raise BenchError(f"the start-up run ends at {times[-1]:g} s, before {final_time:g} s")
     slowest = 0.0
     for column in range(1, len(rows[0]), 2):
         slowest = max(slowest, settling_time(times, [row[column] for row in rows], final_time))
     return slowest * 1e6
 
 
-def ripple_mv(rows, column):
+def ripple_mv(rows):
     times = [row[0] for row in rows]
-    values = [row[column] for row in rows]
-    start = SWITCH_US * 1e-6
+    values = [row[1] for row in rows]
+    start = SWITCH_NS * 1e-9
     end = start + RIPPLE_WINDOW_NS * 1e-9
-    if times[-1] < end:
+    if times[-1] < end - END_SLACK:
         raise BenchError(f"the transient ends at {times[-1]:g} s, before the ripple window ends at {end:g} s")
     before = interpolate(start, times, values)
+    if before < LEAST_VBN:
+        raise BenchError(f"VBN is {before:.3f} V when the cells switch; the ripple run did not start from the bias")
     window = [value for time, value in zip(times, values) if start <= time <= end]
     if len(window) < 10:
         raise BenchError(f"{len(window)} points in the ripple window")
@@ -124,11 +134,9 @@ def phase_margin_deg(rows):
 
 def figures(folder):
     folder = Path(folder)
-    startup = table(folder / STARTUP_FILE, 4)
-    loop = table(folder / LOOP_FILE, 4)
-    return {"start_us": startup_us(startup),
-            "phase_margin_deg": phase_margin_deg(loop),
-            "vbn_ripple_mv": ripple_mv(startup, 3)}
+    return {"start_us": startup_us(table(folder / STARTUP_FILE, 4)),
+            "phase_margin_deg": phase_margin_deg(table(folder / LOOP_FILE, 4)),
+            "vbn_ripple_mv": ripple_mv(table(folder / RIPPLE_FILE, 2))}
 
 
 def main(argv=None):

@@ -21,6 +21,8 @@ RAMP_US = 1.0
 INPUT_SWING = 0.33
 EDGE_PS = 100
 HALF_PERIOD_NS = 2
+STARTUP_STEP_NS = 5
+RIPPLE_STEP_PS = 2
 
 
 def wiring(name, near, far, count):
@@ -31,7 +33,8 @@ def wiring(name, near, far, count):
 
 
 def deck():
-    end_us = bias.SWITCH_US + bias.RIPPLE_WINDOW_NS / 1000
+    ripple_end_ns = bias.SWITCH_NS + bias.RIPPLE_WINDOW_NS
+    pulse = f"0 1 {{delay}} {EDGE_PS}p {EDGE_PS}p {HALF_PERIOD_NS - EDGE_PS / 1000:g}n {2 * HALF_PERIOD_NS}n"
     lines = [
         "* tessera-cml bias bench",
         "",
@@ -51,11 +54,11 @@ def deck():
         "xunit vdd 0 unit_y unit_yn vbn_one_far unit_vdd 0 tessera_buf_1",
         "",
         f"* {MANY} unit cells as one instance, for the start-up and the ripple",
-        f"* The cells idle until the bias has settled, then all switch together at {bias.SWITCH_US:g} us.",
-        f"xbias_many vbn_many vdd 0 tessera_bias_1",
+        "* The cells idle through the start-up run, and the ripple run moves their switching",
+        f"* to {bias.SWITCH_NS:g} ns.",
+        "xbias_many vbn_many vdd 0 tessera_bias_1",
         *wiring("wire_many", "vbn_many", "vbn_many_far", MANY),
-        f"vselect select 0 dc 0 pulse(0 1 {bias.SWITCH_US:g}u {EDGE_PS}p {EDGE_PS}p "
-        f"{HALF_PERIOD_NS - EDGE_PS / 1000:g}n {2 * HALF_PERIOD_NS}n)",
+        "vselect select 0 dc 0 pulse(" + pulse.format(delay="1") + ")",
         "binput many_a 0 v=v(vdd)-input_swing*(1-v(select))",
         "binput_n many_an 0 v=v(vdd)-input_swing*v(select)",
         f"xmany many_a many_an many_y many_yn vbn_many_far vdd 0 tessera_buf_1 m={MANY}",
@@ -83,6 +86,8 @@ def deck():
         "let swing_v = v(unit_y)-v(unit_yn)",
         'echo "tail_ua = $&tail_ua"',
         'echo "swing_v = $&swing_v"',
+        "let supply = v(vdd)",
+        'set supply_text = "$&supply"',
         "",
         "* Loop gain",
         "ac dec 20 1k 10g",
@@ -93,9 +98,16 @@ def deck():
         "let loop_phase = 180/pi*cph(loop)",
         f"wrdata {bias.LOOP_FILE} loop_db loop_phase",
         "",
-        "* Start-up from 0 V, then the cells switching",
-        f"tran 1n {end_us:g}u uic",
+        "* Start-up from 0 V",
+        f"tran 1n {bias.STARTUP_END_US:g}u 0 {STARTUP_STEP_NS}n uic",
         f"wrdata {bias.STARTUP_FILE} v(vbn_one_far) v(vbn_many_far)",
+        "",
+        "* Ripple from the operating point, every cell switching together",
+        "* The supply's ramp would start this run at 0 V, so it is made flat at VDD first.",
+        "alter @vdd[pwl] = [ 0 $supply_text 1 $supply_text ]",
+        "alter @vselect[pulse] = [ " + pulse.format(delay=f"{bias.SWITCH_NS:g}n") + " ]",
+        f"tran {RIPPLE_STEP_PS}p {ripple_end_ns:g}n",
+        f"wrdata {bias.RIPPLE_FILE} v(vbn_many_far)",
         'echo "bias bench done"',
         ".endc",
         ".end",

@@ -109,10 +109,10 @@ def parse(text):
 def measure(text):
     supply, replica, rows = parse(text)
 
-    # Check the stand-in bias
+    # Check that the bias cell regulates
     vbn, replica_y, replica_y_n = replica
     if not RAIL_MARGIN < vbn < supply - RAIL_MARGIN:
-        raise BenchError(f"replica amplifier out of regulation: VBN {vbn:.4f} V at VDD {supply:.4f} V")
+        raise BenchError(f"bias out of regulation: VBN {vbn:.4f} V at VDD {supply:.4f} V")
 
     # Check that every vector of every cell is there, and nothing else
     expected = {(cell, label(values)) for cell in CELLS for values in vectors(cell)}

@@ -4,8 +4,9 @@ Design review findings
 Each row gives a failure case, its fix and the test or run that covers it.
 Rows R1 to R9 come from the review of the plan, S1 to S6 from the second
 review of the plan, R10 to R15 from the review of the first drawn body,
-C1 to C11 from the review of the choice of the widened body, and F1 to F12
-from the review of the compact floorplan.
+C1 to C11 from the review of the choice of the widened body, F1 to F12
+from the review of the compact floorplan, and B1 to B10 from the review of
+the bias cell.
 The figures of the S rows are the review's own and were not simulated here.
 A covering test that is not built yet is listed in ``signoff/pending``.
 
@@ -167,7 +168,7 @@ A covering test that is not built yet is listed in ``signoff/pending``.
        low-resistance corner (res_bcs) at tt and ss and at all three
        temperatures, held to the same limits.
      - Bias, steering and headroom benches at res_bcs
-     - Steering and headroom benches run at the corners tt_rlow and ss_rlow; the bias bench comes with the bias cell
+     - Exists: the bias, steering and headroom benches run at the corners tt_rlow and ss_rlow
    * - S4
      - Permitted VBN ripple and VSS drop take the swing below 0.25 V
      - The 10 mV ripple costs about 27 mV of a 0.27 V swing at ss, so a
@@ -204,7 +205,7 @@ A covering test that is not built yet is listed in ``signoff/pending``.
        wiring at every corner of the bias bench, and reports the longer
        time as bias.start_us.
      - Start-up bench at 1 and 256 cells
-     - Not built yet, on the sign-off pending list
+     - Exists: the bias bench (start_up)
    * - R10
      - The steering figure ignored the droop of the higher output
      - The probe printed VDD less the lower output, 0.277 V at ss 125 °C.
@@ -331,7 +332,9 @@ A covering test that is not built yet is listed in ``signoff/pending``.
      - The bias cell must regulate 0.33 V independent of the supply; the
        row regulated_swing alone (0.25 V to 0.35 V) would pass a divider.
      - Steering bench driven by the real bias cell at ss
-     - Not built yet: the bias cell; on the pending list (review:C4_swing_reference)
+     - Exists: the steering bench runs on tessera_bias_1, whose reference
+       moves 1.6 % to 2.6 % between 1.08 V and 1.2 V; it regulates about
+       0.29 V at tt and 25 °C (B5)
    * - C5
      - The study left out tt 125 °C, the worst corner
      - The widened body's margin there is 3 mV (0.2531 V in sign-off), not
@@ -396,7 +399,7 @@ A covering test that is not built yet is listed in ``signoff/pending``.
      - The datasheet states 53 µW; the bias cell leaves no more than 2.7 µA
        of offset current.
      - Bias bench (tail_current)
-     - Not built yet: the bias cell
+     - Exists; the offset current is larger (B3)
    * - C11
      - Records that do not match the work
      - R1 named a row C1 that did not exist, R13 said the speed bench was
@@ -533,5 +536,111 @@ A covering test that is not built yet is listed in ``signoff/pending``.
        VDD.
      - low
      - The README describes the compact floorplan and its ties.
+     - Reading
+     - Done
+   * - B1
+     - The drawn replica did not match the body
+     - The layout drew the one-segment tail resistor as two segments with
+       four heads (about 1195 Ω against 1050 Ω), so every cell drew 14 % to
+       21 % more current than the replica and the swing rose by 50 mV to
+       70 mV over the schematic's.
+     - high
+     - Each resistor keeps the segments of its schematic, and a lone segment
+       takes its far pin aside. NMOS fingers wider than 2 µm lie flat with
+       their gates along x, as in the body, so the replica's 6 µm devices and
+       its two 4 µm tail fingers have the body's geometry. The extracted cell
+       then regulates 0.291 V and 39.2 µA at tt and 25 °C, as the schematic
+       does.
+     - bias bench (tail_current, regulated_swing) on the extracted cell;
+       ``test_series_resistors_become_one_chain``
+     - Exists
+   * - B2
+     - The bias cell cannot be placed under the planned row cut
+     - The cell is 414.7 µm (864 sites) wide. The platform's TopMetal1
+       stripes come every 75.6 µm, and the row cut under each stripe leaves
+       about 72 µm, so no row segment holds the cell, and without the cut the
+       grid's via stacks would land on its VBN and signal metal.
+     - high
+     - None yet: the generator gives every device an x range of its own in
+       the lower half. Using both halves and shorter start-up devices, or a
+       macro keep-out in the flow, must bring it under 150 sites before the
+       routed block.
+     - A placement of the bias cell in the routed block
+     - Not built yet: on the pending list (review:B2_bias_width)
+   * - B3
+     - Mismatch of the swing reference exceeds the 10 mV budget
+     - On the schematic the regulated swing has a sigma of 16 mV to 21 mV
+       over 30 samples, about 5 mV to 7 mV of VBN error for each sigma, and
+       the least sample regulates 0.252 V.
+     - high
+     - None yet: larger PTAT devices or a trim. The steering bench samples
+       the bias cell with the cells in swing_mismatch.
+     - swing_mismatch in sign-off with the bias cell in the deck
+     - Exists; see the pending list for its figure
+   * - B4
+     - Mirror pairs are drawn at different finger widths
+     - MXP was drawn as five 1.6 µm fingers against MPP2's two 1 µm fingers,
+       which shifted the reference by about 8 mV in the layout.
+     - medium
+     - Every finger of the schematic is split alike wherever it is drawn,
+       so devices of one finger size have one geometry.
+     - bias bench on the extracted cell
+     - Exists (regulated_swing)
+   * - B5
+     - The swing need is met by a few millivolts at three temperatures only
+     - The body's need was resolved at −40 °C, 25 °C and 125 °C, and the
+       PTAT term takes over only near 110 °C. The design regulates about
+       0.29 V at tt and 25 °C, not the 0.33 V of C4.
+     - medium
+     - The steering bench now runs on the bias cell at every corner and
+       temperature of sign-off; temperatures in between are not run.
+     - Steering bench with the bias cell
+     - Exists at −40 °C, 25 °C and 125 °C
+   * - B6
+     - Placement ignores matching and current paths
+     - The replica's devices, the mirror pairs and the VDD taps of the
+       replica load and of the swing resistor lie far apart, joined by long
+       Metal3 and Metal1, and the extraction carries no wire resistance.
+     - medium
+     - None yet; the placement follows the nets, not matching.
+     - A resistive extraction of the bias cell
+     - Not built yet
+   * - B7
+     - The generator can run out of tracks and serves three ports only
+     - 10 of 13 Metal3 tracks are in use at one point, ports other than
+       VBN, VDD and VSS get no pin shape, and only a nine-device case is
+       under test.
+     - medium
+     - The generator stops with a message when it runs out of tracks or
+       meets a device it cannot draw; other ports come with the converters.
+     - ``tests/test_analog.py``, and the bias cell in sign-off
+     - Exists
+   * - B8
+     - Small gaps in the bias bench
+     - The final start-up VBN is not compared with the operating point, a
+       slow start-up raises an error instead of a figure, only a 1 µs ramp
+       is run, and the DC loop gain is 32 dB. The two-copy loop method gave
+       67.6° against 67.3° for a true break at one cell.
+     - low
+     - None yet.
+     - bias bench
+     - Exists
+   * - B9
+     - The start-up uses an aid
+     - The architecture expected the cell to start with no start-up aid;
+       the reference needs one. DC sweeps of VDD both ways at tt 25 °C and
+       ss −40 °C show no hysteresis, and 10 ns and 100 µs ramps settle.
+     - low
+     - Recorded here; start_up runs in sign-off at every corner.
+     - bias bench (start_up)
+     - Exists
+   * - B10
+     - Records that did not match the work
+     - The bias study said the layout did not exist, S3, S4, S6, C4 and C10
+       and the pending list said the bias bench was not built, and the
+       steering deck's comment on the bias supply was loose.
+     - low
+     - Corrected in the pending list, the review rows and the deck; the
+       study's layout remarks are the study's own.
      - Reading
      - Done

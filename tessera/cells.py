@@ -90,7 +90,8 @@ def programmed(name, function, definition):
 
 
 TABLE = (
-    Cell("tessera_bias_1", "own", "VBN, the replica bias of tail and load", tuple([Pin("VBN", "output", levels="analog")] + supplies(False))),
+    Cell("tessera_bias_1", "own", "VBN, the replica bias of tail and load", tuple([Pin("VBN", "output", levels="analog")] + supplies(False)),
+         drawer="tessera.layout.analog:bias"),
     programmed("tessera_buf_1", "Y = A",
                Definition("tessera_buf_1", "A", inputs=("A",), top=("A",))),
     programmed("tessera_mux2_1", "Y = S ? A1 : A0",

@@ -24,7 +24,8 @@ def load(name):
 bias = load("bias")
 make_bias = load("make_bias")
 
-SWITCH = bias.SWITCH_US * 1e-6
+END = bias.STARTUP_END_US * 1e-6
+SWITCH = bias.SWITCH_NS * 1e-9
 VBN = 0.45
 
 
@@ -33,19 +34,32 @@ def settle(time, start, tau, final=VBN):
     return 0.0 if time <= start else final * (1 - math.exp(-(time - start) / tau))
 
 
-def write_startup(folder, taus=(0.2e-6, 0.1e-6), dip_mv=3.0, bump_mv=1.0, end=None):
-    end = end if end is not None else SWITCH + bias.RIPPLE_WINDOW_NS * 1e-9
-    times = [index * 5e-9 for index in range(int(SWITCH / 5e-9))]
-    times += [SWITCH + index * 20e-12 for index in range(int((end - SWITCH) / 20e-12) + 1)]
+def write_startup(folder, taus=(0.2e-6, 0.1e-6), end=END):
     lines = []
-    for time in times:
-        one = settle(time, 0.3e-6, taus[0])
-        many = settle(time, 0.3e-6, taus[1])
-        if time >= SWITCH:
-            phase = (time - SWITCH) / 1e-9
-            many += -dip_mv * 1e-3 * math.exp(-((phase - 2) ** 2)) + bump_mv * 1e-3 * math.exp(-((phase - 6) ** 2))
-        lines.append(f"{time:.6e} {one:.9e} {time:.6e} {many:.9e}")
+    for index in range(round(end / 5e-9) + 1):
+        time = index * 5e-9
+        lines.append(f"{time:.6e} {settle(time, 0.3e-6, taus[0]):.9e} {time:.6e} {settle(time, 0.3e-6, taus[1]):.9e}")
     (folder / bias.STARTUP_FILE).write_text("\n".join(lines) + "\n")
+
+
+def write_ripple(folder, dip_mv=3.0, bump_mv=1.0, end=None):
+    """A dip and a bump of known height after the cells switch, on a settled VBN."""
+    end = end if end is not None else SWITCH + bias.RIPPLE_WINDOW_NS * 1e-9
+    lines = []
+    for index in range(round(end / 20e-12) + 1):
+        time = index * 20e-12
+        phase = (time - SWITCH) / 1e-9
+        value = VBN
+        if time >= SWITCH:
+            value += -dip_mv * 1e-3 * math.exp(-((phase - 4) ** 2)) + bump_mv * 1e-3 * math.exp(-((phase - 8) ** 2))
+        lines.append(f"{time:.6e} {value:.9e}")
+    (folder / bias.RIPPLE_FILE).write_text("\n".join(lines) + "\n")
+
+
+def write_all(folder, **loop):
+    write_startup(folder)
+    write_ripple(folder)
+    write_loop(folder, **loop)
 
 
 def two_pole(frequency, gain=100.0, first=1e6, second=300e6, sign=1):
@@ -83,8 +97,7 @@ def run_post(folder, capsys):
 
 
 def test_known_figures(tmp_path, capsys):
-    write_startup(tmp_path)
-    write_loop(tmp_path)
+    write_all(tmp_path)
     status, found, _ = run_post(tmp_path, capsys)
     assert status == 0
     assert set(found) == {"start_us", "phase_margin_deg", "vbn_ripple_mv"}
@@ -95,8 +108,8 @@ def test_known_figures(tmp_path, capsys):
 
 @pytest.mark.parametrize("taus", [(0.2e-6, 0.1e-6), (0.1e-6, 0.2e-6)])
 def test_start_up_takes_the_slower_load(tmp_path, capsys, taus):
+    write_all(tmp_path)
     write_startup(tmp_path, taus=taus)
-    write_loop(tmp_path)
     status, found, _ = run_post(tmp_path, capsys)
     assert status == 0
     assert found["start_us"] == pytest.approx((0.3e-6 + max(taus) * math.log(100)) * 1e6, abs=0.01)
@@ -104,8 +117,8 @@ def test_start_up_takes_the_slower_load(tmp_path, capsys, taus):
 
 @pytest.mark.parametrize("dip_mv, bump_mv", [(3.0, 1.0), (1.0, 3.0)])
 def test_ripple_takes_the_larger_excursion(tmp_path, capsys, dip_mv, bump_mv):
-    write_startup(tmp_path, dip_mv=dip_mv, bump_mv=bump_mv)
-    write_loop(tmp_path)
+    write_all(tmp_path)
+    write_ripple(tmp_path, dip_mv=dip_mv, bump_mv=bump_mv)
     status, found, _ = run_post(tmp_path, capsys)
     assert status == 0
     assert found["vbn_ripple_mv"] == pytest.approx(max(dip_mv, bump_mv), abs=0.02)
@@ -113,8 +126,7 @@ def test_ripple_takes_the_larger_excursion(tmp_path, capsys, dip_mv, bump_mv):
 
 @pytest.mark.parametrize("second", [30e6, 300e6])
 def test_phase_margin_of_a_two_pole_loop(tmp_path, capsys, second):
-    write_startup(tmp_path)
-    write_loop(tmp_path, second=second)
+    write_all(tmp_path, second=second)
     status, found, _ = run_post(tmp_path, capsys)
     assert status == 0
     assert found["phase_margin_deg"] == pytest.approx(expected_margin(second=second), abs=0.3)
@@ -129,6 +141,7 @@ def garble(folder, name, line, text):
 @pytest.mark.parametrize("damage, message", [
     (lambda folder: (folder / bias.STARTUP_FILE).unlink(), "no startup.txt"),
     (lambda folder: (folder / bias.LOOP_FILE).unlink(), "no loop.txt"),
+    (lambda folder: (folder / bias.RIPPLE_FILE).unlink(), "no ripple.txt"),
     (lambda folder: garble(folder, bias.STARTUP_FILE, 5, "1e-8 0.1 1e-8 nan"), "not a finite number"),
     (lambda folder: garble(folder, bias.STARTUP_FILE, 5, "1e-8 0.1 1e-8"), "3 columns"),
     (lambda folder: garble(folder, bias.LOOP_FILE, 3, "1e4 40 1e4 x"), "not a number"),
@@ -137,8 +150,7 @@ def garble(folder, name, line, text):
     (lambda folder: (folder / bias.LOOP_FILE).write_text(""), "holds 0 rows"),
 ])
 def test_damaged_input_fails(tmp_path, capsys, damage, message):
-    write_startup(tmp_path)
-    write_loop(tmp_path)
+    write_all(tmp_path)
     damage(tmp_path)
     status, found, errors = run_post(tmp_path, capsys)
     assert status == 1
@@ -152,21 +164,33 @@ def test_damaged_input_fails(tmp_path, capsys, damage, message):
     ({"gain": 1e6, "first": 1e9, "second": 1e12}, "stays above 0 dB"),
 ])
 def test_bad_loop_fails(tmp_path, capsys, model, message):
-    write_startup(tmp_path)
-    write_loop(tmp_path, **model)
+    write_all(tmp_path, **model)
     status, found, errors = run_post(tmp_path, capsys)
     assert status == 1 and found == {}
     assert message in errors
 
 
 def test_unsettled_or_short_transient_fails(tmp_path, capsys):
-    write_loop(tmp_path)
+    write_all(tmp_path)
     write_startup(tmp_path, taus=(2e-6, 0.1e-6))
     status, _, errors = run_post(tmp_path, capsys)
     assert status == 1 and "never settles" in errors
-    write_startup(tmp_path, end=SWITCH + 5e-9)
+    write_startup(tmp_path, end=END / 2)
+    status, _, errors = run_post(tmp_path, capsys)
+    assert status == 1 and "before 4e-06 s" in errors
+    write_startup(tmp_path)
+    write_ripple(tmp_path, end=SWITCH + 5e-9)
     status, _, errors = run_post(tmp_path, capsys)
     assert status == 1 and "before the ripple window ends" in errors
+
+
+def test_ripple_from_an_unbiased_start_fails(tmp_path, capsys):
+    write_all(tmp_path)
+    lines = [f"{index * 20e-12:.6e} {index * 1e-5:.9e}" for index in range(700)]
+    (tmp_path / bias.RIPPLE_FILE).write_text("\n".join(lines) + "\n")
+    status, found, errors = run_post(tmp_path, capsys)
+    assert status == 1 and found == {}
+    assert "did not start from the bias" in errors
 
 
 def test_no_folder_fails(monkeypatch, capsys):
@@ -185,7 +209,7 @@ def test_committed_deck_is_the_generated_one():
     assert f"m={make_bias.MANY}" in text
     for name in ("tail_ua", "swing_v"):
         assert f'echo "{name} = ' in text
-    for name in (bias.STARTUP_FILE, bias.LOOP_FILE):
+    for name in (bias.STARTUP_FILE, bias.LOOP_FILE, bias.RIPPLE_FILE):
         assert f"wrdata {name} " in text
 
 
@@ -197,8 +221,9 @@ def test_writer_writes_where_asked(tmp_path):
 
 # Hand comparisons on the bench's own netlist at tt, res_typ, 25 C, schematics
 VDD = 1.2
-# rppd at res_typ: 260 ohm/sq over w + 6 nm, and 70 ohm at each head of a 0.5 um wide segment
-SEGMENT_OHM = 260 * 4.6 / 0.506 + 2 * 35e-6 / 0.5e-6
+# rppd at res_typ: 260 ohm/sq and 70 ohm at each head of a 0.5 um wide segment. The kit's
+# subcircuit and its r3_cmc model each add 6 nm to the width, so the body is 0.512 um wide.
+SEGMENT_OHM = 260 * 4.6 / 0.512 + 2 * 35e-6 / 0.5e-6
 LOAD_OHM = 3 * SEGMENT_OHM
 
 
@@ -241,7 +266,7 @@ def test_tail_current_is_swing_over_load(tmp_path):
     hand_ua = found["swing_v"] / LOAD_OHM * 1e6
     print(f"tail {found['tail_ua']:.2f} uA, swing {found['swing_v']:.4f} V over {LOAD_OHM:.0f} ohm = {hand_ua:.2f} uA")
     assert 0.25 < found["swing_v"] < 0.35
-    assert found["tail_ua"] == pytest.approx(hand_ua, rel=0.02)
+    assert found["tail_ua"] == pytest.approx(hand_ua, rel=0.01)
 
 
 def test_buffer_leakage_is_tail_current_times_vdd(tmp_path):
@@ -249,7 +274,7 @@ def test_buffer_leakage_is_tail_current_times_vdd(tmp_path):
     leakage_uw = found["tail_ua"] * VDD
     hand_uw = found["tail_device_ua"] * VDD
     print(f"leakage {leakage_uw:.2f} uW against tail device {found['tail_device_ua']:.2f} uA x {VDD} V = {hand_uw:.2f} uW")
-    assert leakage_uw == pytest.approx(hand_uw, rel=0.02)
+    assert leakage_uw == pytest.approx(hand_uw, rel=0.01)
 
 
 def test_leakage_check_catches_the_bias_cell_on_the_cell_supply(tmp_path):

@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "steering.sp"
 NETLIST = ROOT / "build" / "extracted" / "tessera_buf_1.spice"
+BIAS = ROOT / "build" / "extracted" / "tessera_bias_1.spice"
 MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 spec = importlib.util.spec_from_file_location("steering", ROOT / "benches" / "steering.py")
@@ -32,10 +33,13 @@ xoff off_sense low off_source 0 sg13_lv_nmos {off}
 @pytest.fixture(scope="module")
 def netlist():
     # Extract again every time, because a netlist left from an older layout would pass unnoticed
-    print("extracting tessera_buf_1")
+    print("extracting tessera_buf_1 and tessera_bias_1")
     NETLIST.unlink(missing_ok=True)
-    subprocess.run(["signoff", "extract", "signoff/tessera.toml", "tessera_buf_1"], cwd=ROOT, check=True)
+    BIAS.unlink(missing_ok=True)
+    subprocess.run(["signoff", "extract", "signoff/tessera.toml", "tessera_buf_1", "tessera_bias_1"], cwd=ROOT,
+                   check=True)
     assert NETLIST.exists(), "signoff extract wrote no netlist for tessera_buf_1"
+    assert BIAS.exists(), "signoff extract wrote no netlist for tessera_bias_1"
     return NETLIST
 
 
@@ -85,6 +89,7 @@ def buffer_deck(path, corner, extra_control):
         f".temp {temp}",
         f".param vdd={vdd} vbn_error_mv={error}",
         f".include {path}",
+        f".include {BIAS}",
         *header, *instance, *force, hand_elements(path),
         *control[:ending], *("  " + line for line in extra_control), *control[ending:], ".endc", ".end", ""])
 

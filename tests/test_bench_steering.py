@@ -219,17 +219,17 @@ def test_deck_wires_each_vector_as_labelled():
     assert re.search(r"^dc vforce 0\.4 0 -0\.\d+$", deck, re.M)
 
 
-def test_replica_is_the_on_stack():
+def test_bias_cell_feeds_the_tail_gates():
     deck = DECK.read_text()
     line = next(line for line in deck.splitlines() if line.startswith("xreplica "))
     nodes = dict(zip(ports("tessera_buf_1"), line.split()[1:-1]))
     assert (nodes["A"], nodes["A_N"], nodes["VBN"], nodes["VDD"], nodes["VSS"]) == ("vdd", "0", "vbias", "vdd", "0")
 
-    # Regulate the output that A pulls down
-    schematic = (ROOT / "cdl" / "tessera_buf_1.cdl").read_text()
-    drain = re.search(r"^M\w+ (\S+) A m00 ", schematic, re.M).group(1)
-    sensed = re.search(r"^bamplifier vbias 0 v=.*v\((\w+)\)", deck, re.M).group(1)
-    assert sensed == nodes[drain]
+    # The bias cell has a supply of its own, and the error sits between its VBN and the tail gates
+    bias = next(line for line in deck.splitlines() if line.startswith("xbias "))
+    nodes = dict(zip(ports("tessera_bias_1"), bias.split()[1:-1]))
+    assert (nodes["VBN"], nodes["VSS"]) == ("vbias", "0") and nodes["VDD"] not in ("vdd", "0")
+    assert re.search(rf"^v\w+ {nodes['VDD']} 0 \{{vdd\}}$", deck, re.M)
     assert re.search(r"^verror vbn vbias \{vbn_error_mv/1000\}$", deck, re.M)
 
 

@@ -121,6 +121,8 @@ def test_planted_tie_drop_is_refused(tmp_path, patch, victim):
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "tessera", copy / "tessera")
     shutil.copytree(ROOT / "tech", copy / "tech")
+    # The bias cell is drawn from its schematic
+    shutil.copytree(ROOT / "cdl", copy / "cdl")
     subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=copy, check=True)
     env = dict(os.environ, PYTHONPATH=str(copy))
     subprocess.run([sys.executable, "-m", "tessera.layout", "--out", str(tmp_path / "gds")],

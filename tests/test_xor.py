@@ -50,6 +50,8 @@ def test_planted_extra_metal_is_found(tmp_path):
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "tessera", copy / "tessera")
     shutil.copytree(ROOT / "tech", copy / "tech")
+    # The bias cell is drawn from its schematic
+    shutil.copytree(ROOT / "cdl", copy / "cdl")
     patch = ROOT / "tests" / "faults" / "xor_extra_metal.patch"
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
     env = dict(os.environ, PYTHONPATH=str(copy))

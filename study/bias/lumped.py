@@ -1,6 +1,7 @@
 # Lumped VBN load against separate cells along the wiring
 
 import argparse
+import re
 import sys
 
 from study.bias import simulate
@@ -61,6 +62,9 @@ def case(cells, separate):
     print(f"lumped: {tag}", flush=True)
     output = simulate.run(deck(cells, separate), simulate.RUNS / "lumped" / tag, expect=("before",))
     found = simulate.figures(output)
+    found.update({name: float(value) for name, value in re.findall(r"^(high|low)\s*=\s*(\S+)", output, re.M)})
+    if not {"high", "low", "before"} <= set(found):
+        raise simulate.SimulationError(f"{tag}: no measure of the ripple")
     ripple = 1e3 * max(found["high"] - found["before"], found["before"] - found["low"])
     return cells, separate, found["vbn"], ripple
 

@@ -105,15 +105,18 @@ class Devices:
         self.canvas.box("Metal1", min(outer, reach), y - self.via_pad / 2, max(outer, reach), y + self.via_pad / 2)
         self.stubs[name] = y
 
-    # Draw rppd segments side by side; return each head's Metal1 pad by (segment, side)
-    def rppd_segments(self, xs, width, body_low, body_high):
+    # Draw rppd or rhigh segments side by side; return each head's Metal1 pad by (segment, side)
+    # The two resistors differ in the added nSD of rhigh; their enclosure rules have the same values.
+    def rppd_segments(self, xs, width, body_low, body_high, kind="rppd"):
         rules, canvas = self.rules, self.canvas
-        head = rules["Rppd_c"] + self.cont + rules["Cnt_d"]
+        over, salicide = (rules["Rppd_b"], rules["Rppd_c"]) if kind == "rppd" else (rules["Rhi_c"], rules["Rhi_d"])
+        head = salicide + self.cont + rules["Cnt_d"]
         inset = rules["Cnt_d"] - rules["M1_c1"]
         left, right = xs[0], xs[-1] + width
-        implant = head + rules["Rppd_b"]
-        for layer in ("pSD", "EXTBlock"):
-            canvas.box(layer, left - rules["Rppd_b"], body_low - implant, right + rules["Rppd_b"], body_high + implant)
+        implant = head + over
+        layers = ("pSD", "EXTBlock") if kind == "rppd" else ("pSD", "nSD", "EXTBlock")
+        for layer in layers:
+            canvas.box(layer, left - over, body_low - implant, right + over, body_high + implant)
         for layer in ("EXTBlock", "SalBlock"):
             canvas.box(layer, left - rules["Sal_c"], body_low, right + rules["Sal_c"], body_high)
         pads = {}
@@ -122,13 +125,13 @@ class Devices:
             canvas.box("GatPoly", x, body_low - head, x + width, body_low)
             canvas.box("GatPoly", x, body_high, x + width, body_high + head)
             for end, sign in ((body_low, -1), (body_high, 1)):
-                near = end + sign * rules["Rppd_c"]
+                near = end + sign * salicide
                 far = near + sign * self.cont
                 canvas.box("Cont", x + rules["Cnt_d"], min(near, far), x + width - rules["Cnt_d"], max(near, far))
                 pads[k, sign] = (x + inset, min(near, far) - rules["M1_c1"], x + width - inset,
                                  max(near, far) + rules["M1_c1"])
                 canvas.box("Metal1", *pads[k, sign])
-        return pads, right + max(rules["Rppd_b"], rules["Sal_c"])
+        return pads, right + max(over, rules["Sal_c"])
 
     def rppd_pitch(self, width):
         inset = self.rules["Cnt_d"] - self.rules["M1_c1"]

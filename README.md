@@ -22,7 +22,7 @@ Every cell, its function and its pins are listed once in the cell table `tessera
 
 | Cell | Function | Status |
 |---|---|---|
-| tessera_bias_1 | VBN, the replica bias of tail and load | not drawn yet |
+| tessera_bias_1 | VBN, the replica bias of tail and load | drawn from its schematic, 864 sites (414.72 µm) |
 | tessera_buf_1 | Y = A | drawn on the universal body |
 | tessera_mux2_1 | Y = S ? A1 : A0 | drawn on the universal body |
 | tessera_and2_1 | Y = A & B | drawn on the universal body |
@@ -58,6 +58,12 @@ The floorplan has two device columns that face each other with their contacted e
 
 The lower-level columns MID and BOT share one x position and are split at the VDD rail, as are MID_N and BOT_N. Each pin shape is 1.44 µm of its column (three Metal3 pitches), centred on the VDD rail for a full-height column and at the rail end of a split one, and the rest of the column is an obstruction in the LEF, so that the router has two or three access points for each pin. The LEF obstructs Metal1 as a whole between the rails, because the exact shapes made the router's pin access about four times slower (`study/pin_access/README.md`). No n+ Activ lies within 0.55 µm of the left edge, where a kit neighbour's NWell reaches 0.24 µm into the cell, and the load implants keep 0.38 µm from the right edge. All figures of the frame are in `tech/template.toml`, and every spacing, width and enclosure that the layout scripts use is in `tech/rules.toml` under the kit deck's rule names.
 
+## Bias cell
+
+tessera_bias_1 drives VBN for up to 256 unit cells. A replica of the body's stack (one load, one on device per level with its gate at VDD, the tail and the tail resistor) sits under an amplifier that drives VBN until the replica's low output lies the regulated swing below VDD. The swing reference is a current through rhigh resistors of the same width as those that set the current, so the resistor corner cancels. The current is the larger of a flat sum of a PTAT and a CTAT loop and a PTAT copy, because the body needs the most swing at 125 °C and typical process. The amplifier takes its bias from a resistor, a start-up circuit lifts both loops from 0 V, and an NMOS capacitor decouples VBN. The circuit, its device table and its figures over every corner are in `study/bias/README.md`.
+
+The layout is drawn from `cdl/tessera_bias_1.cdl` by `tessera/layout/analog.py`, which places every device in an x range of its own. NMOS hang from the VSS rail and PMOS from the VDD rail, in an NWell with its n-tap under the rail. Every finger of the schematic is split alike wherever it is drawn, so that the devices of a mirror match. NMOS fingers wider than 2 µm lie flat, with their gates along x as in the body, so that the replica's devices have the body's own geometry. Resistors are straight rppd or rhigh segments, and a chain of resistors in series is drawn as one chain of segments, which sign-off merges as it merges the schematic's. Every pin reaches a Metal3 track or a rail through a Metal2 vertical of its own, and VBN reaches both bars, which a Metal2 strap joins. The cell is wide, 864 sites, because every device has its own columns in the lower half and the start-up devices are 10 µm to 20 µm long. It is too wide to place under the planned row cut, which is open (design review, row B2).
+
 ## Set-up and use
 
 You need a machine with the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Magic, Netgen, KLayout, ngspice and Python 3.11 or newer. The project also needs the machine's `signoff` command, which is its sign-off and cannot be installed from a package registry. Only a run that ends with SIGNOFF PASS is signed off. With SIGNOFF OPEN, each failure is listed in `signoff/pending`.
@@ -80,7 +86,7 @@ Sign-off compares the committed LEF and generated schematics with the ones just 
 
 ## Tests
 
-`make unit` runs pytest on the rule table (every value against the kit's `sg13g2_tech_default.json` and every layer against the kit's layer table), the cell table against `signoff/tessera.toml` and this README, the programs (each derived program evaluated on every input vector by a switch-level model of the tree), the reach of every gate to every column of its level on the bare body (one Via1 on its own stub and column, enclosed, with no fixed Via1 near), the LEF writer, the layer comparison and the floating-metal check.
+`make unit` runs pytest on the rule table (every value against the kit's `sg13g2_tech_default.json` and every layer against the kit's layer table), the cell table against `signoff/tessera.toml` and this README, the programs (each derived program evaluated on every input vector by a switch-level model of the tree), the reach of every gate to every column of its level on the bare body (one Via1 on its own stub and column, enclosed, with no fixed Via1 near), the layout of an analog cell from its schematic (`tests/test_analog.py`, on a small cell in `tests/cases/analog`), the LEF writer, the layer comparison and the floating-metal check.
 
 `make floating` runs the floating-metal check on every drawn cell. It joins Activ, GatPoly and the metals through Cont, Via1 and Via2 with klayout.db, and refuses a cell in which any net with Metal1 or Metal2 reaches neither a device terminal (diffusion or poly) nor a labelled rail or port.
 
@@ -96,11 +102,12 @@ The planted faults are patches in `tests/faults/`, each applied to a copy.
 
 ## Benches
 
-The specification rows are measured by `signoff run` on the netlists that `signoff extract` writes, with the benches in `benches/`. The bias cell is not built yet, so each bench holds a replica stand-in for it: an extracted tessera_buf_1 with every level on, whose VBN an ideal amplifier drives until its low output sits 0.33 V under VDD.
+The specification rows are measured by `signoff run` on the netlists that `signoff extract` writes, with the benches in `benches/`. The steering and headroom benches take VBN from the extracted tessera_bias_1 on a supply of its own, with the error vbn_error_mv between its VBN and the tail gates. The speed bench keeps a replica stand-in, so that tessera_mux2_1 is timed at exactly 0.33 V: an extracted tessera_buf_1 with every level on, whose VBN an ideal amplifier drives until its low output sits 0.33 V under VDD.
 
 | Bench | Rows | What it does |
 |---|---|---|
 | `steering.sp` (from `make_steering.py`), figures by `steering.py` | worst_vector_swing, swing_mismatch, high_level, tail_headroom | solves every legal vector of every programmed cell and the latch's hold vectors, with inputs at VDD and VDD − 0.25 V and the tail gates off by vbn_error_mv |
+| `bias.sp` (from `make_bias.py`), figures by `bias.py` | tail_current, regulated_swing, start_up, bias_phase_margin, bias_ripple | runs tessera_bias_1 with one unit cell and with 256 unit cells (one instance at m = 256) behind VBN wiring: the operating point, the loop gain cut at VBN, the start-up from a 1 µs VDD ramp and the ripple of 256 cells switching together |
 | `speed.sp` (from `make_speed.py`), figures by `speed.py` | mux2_speed, mux2_speed_goal | times every arc of tessera_mux2_1 and of sg13g2_mux2_1 in one deck, each cell driving copies of itself |
 
 Besides the corners of the specification, sign-off runs tt_rlow and ss_rlow, the same corners with the kit's low-resistance rppd corner. `benches/capacitance.py` writes `doc/capacitance.rst`, the capacitance of every signal net of tessera_mux2_1 by part. The comparison of the body candidates on extracted netlists, with the bias scheme and its group size, is in `study/body/README.md`. `study/strip/README.md` simulates a top device whose strips are contacted at one end, as the compact floorplan draws them, and `study/pin_access/README.md` measures the router's pin access on a small block with the kit's flow.
