@@ -9,7 +9,7 @@ export PYTHONPATH := $(CURDIR)
 # Drawn cells come from the cell table, read once the environment exists
 DRAWN_GDS = $(shell $(PYTHON) -m tessera.cells drawn --format build/gds/{cell}.gds)
 
-.PHONY: all setup gds cdl lef views refresh test unit floating signoff pending clean
+.PHONY: all setup gds cdl lef verilog views refresh test unit floating signoff pending clean
 
 all: setup views
 
@@ -20,7 +20,7 @@ build/.setup: scripts/setup.sh
 	@$(STAGE) setup env BASE_PYTHON=$(BASE_PYTHON) VENV=$(VENV) bash scripts/setup.sh
 	@touch $@
 
-views: gds cdl lef
+views: gds cdl lef verilog
 
 gds: setup
 	@$(STAGE) layout $(PYTHON) -m tessera.layout --out build/gds
@@ -31,9 +31,13 @@ cdl: setup
 lef: gds
 	@$(STAGE) lef $(PYTHON) -m tessera.lef -o build/lef/tessera_cml.lef $(DRAWN_GDS)
 
+verilog: setup
+	@$(STAGE) verilog $(PYTHON) -m tessera.verilog -o build/verilog/tessera_cml.v
+
 # Copy generated views over their committed copies
-refresh: lef cdl
+refresh: lef cdl verilog
 	cp build/lef/tessera_cml.lef lef/tessera_cml.lef
+	cp build/verilog/tessera_cml.v verilog/tessera_cml.v
 	cp build/cdl/*.cdl cdl/
 
 test: all unit floating pending signoff

@@ -67,6 +67,13 @@ def test_series_resistors_become_one_chain():
     assert [device.name for device in resistors if device.kind == "rppd"] == ["XR3"]
 
 
+def test_closed_resistor_loop_fails(tmp_path):
+    ring = "\n".join(f"XR{index} n{index} n{(index + 1) % 3} VSS rhigh w=0.5u l=2u" for index in range(3))
+    path = write(tmp_path, f".SUBCKT tessera_x_1 VBN VDD VSS\n{ring}\nMN1 VBN VBN VSS VSS sg13_lv_nmos w=1u l=1u\n.ENDS\n")
+    with pytest.raises(ValueError, match="close a loop"):
+        chains(read_subcircuit(path, "tessera_x_1"), 5.0)
+
+
 def test_placement_follows_connections():
     a = Device("A", "nmos", ("x", "g", "VSS", "VSS"), 1, 1)
     b = Device("B", "nmos", ("y", "h", "VSS", "VSS"), 1, 1)

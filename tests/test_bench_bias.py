@@ -1,17 +1,13 @@
 # Bias bench tests: figures, input checks, deck and hand comparisons
 import importlib.util
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "bias.sp"
-MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
 def load(name):
@@ -232,7 +228,7 @@ def schematic(name):
                      for line in (ROOT / "cdl" / f"{name}.cdl").read_text().splitlines())
 
 
-def operating_point(tmp_path, netlist_edit=lambda text: text):
+def operating_point(ngspice, netlist_edit=lambda text: text):
     lines = DECK.read_text().splitlines()
     netlist = netlist_edit("\n".join(lines[1:lines.index(".control")]))
     deck = "\n".join([
@@ -242,16 +238,7 @@ def operating_point(tmp_path, netlist_edit=lambda text: text):
         ".control", "op",
         *[line for line in lines[lines.index(".control"):lines.index("* Loop gain")] if line.startswith(("let", "echo"))],
         'echo "hand $&@n.xunit.xmtail.nsg13_lv_nmos[ids]"', ".endc", ".end", ""])
-    (tmp_path / "hand.sp").write_text(deck)
-    assert (MODELS / ".spiceinit").exists(), f"no kit .spiceinit under {MODELS}"
-    shutil.copy(MODELS / ".spiceinit", tmp_path / ".spiceinit")
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=tmp_path, env=environment,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (tmp_path / "hand.log").write_text(output)
-    assert result.returncode == 0, f"ngspice failed, see {tmp_path / 'hand.log'}"
-    assert not [line for line in output.splitlines() if re.match(r"\s*Error", line)]
+    output = ngspice(deck)
     found = {name: float(value) for name, value in re.findall(r"^(tail_ua|swing_v) = (\S+)$", output, re.M)}
     assert set(found) == {"tail_ua", "swing_v"}, "the deck printed no tail_ua or swing_v"
     hand = re.search(r"^hand (\S+)$", output, re.M)
@@ -261,24 +248,24 @@ def operating_point(tmp_path, netlist_edit=lambda text: text):
     return found
 
 
-def test_tail_current_is_swing_over_load(tmp_path):
-    found = operating_point(tmp_path)
+def test_tail_current_is_swing_over_load(ngspice):
+    found = operating_point(ngspice)
     hand_ua = found["swing_v"] / LOAD_OHM * 1e6
     print(f"tail {found['tail_ua']:.2f} uA, swing {found['swing_v']:.4f} V over {LOAD_OHM:.0f} ohm = {hand_ua:.2f} uA")
     assert 0.25 < found["swing_v"] < 0.35
     assert found["tail_ua"] == pytest.approx(hand_ua, rel=0.01)
 
 
-def test_buffer_leakage_is_tail_current_times_vdd(tmp_path):
-    found = operating_point(tmp_path)
+def test_buffer_leakage_is_tail_current_times_vdd(ngspice):
+    found = operating_point(ngspice)
     leakage_uw = found["tail_ua"] * VDD
     hand_uw = found["tail_device_ua"] * VDD
     print(f"leakage {leakage_uw:.2f} uW against tail device {found['tail_device_ua']:.2f} uA x {VDD} V = {hand_uw:.2f} uW")
     assert leakage_uw == pytest.approx(hand_uw, rel=0.01)
 
 
-def test_leakage_check_catches_the_bias_cell_on_the_cell_supply(tmp_path):
-    found = operating_point(tmp_path, lambda text: text.replace("xbias_one vbn_one vdd 0", "xbias_one vbn_one unit_vdd 0"))
+def test_leakage_check_catches_the_bias_cell_on_the_cell_supply(ngspice):
+    found = operating_point(ngspice, lambda text: text.replace("xbias_one vbn_one vdd 0", "xbias_one vbn_one unit_vdd 0"))
     ratio = found["tail_ua"] / found["tail_device_ua"]
     print(f"with the bias cell on the cell's supply the leakage is {ratio:.2f} times the tail current")
     assert ratio > 2

@@ -1,8 +1,6 @@
 # Hand comparisons of the steering and headroom figures
 import importlib.util
-import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -12,7 +10,6 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "steering.sp"
 NETLIST = ROOT / "build" / "extracted" / "tessera_buf_1.spice"
 BIAS = ROOT / "build" / "extracted" / "tessera_bias_1.spice"
-MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 spec = importlib.util.spec_from_file_location("steering", ROOT / "benches" / "steering.py")
 steering = importlib.util.module_from_spec(spec)
@@ -94,20 +91,6 @@ def buffer_deck(path, corner, extra_control):
         *control[:ending], *("  " + line for line in extra_control), *control[ending:], ".endc", ".end", ""])
 
 
-def simulate(tmp_path, text):
-    (tmp_path / "hand.sp").write_text(text)
-    shutil.copy(MODELS / ".spiceinit", tmp_path / ".spiceinit")
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=tmp_path, env=environment,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (tmp_path / "hand.log").write_text(output)
-    assert result.returncode == 0, f"ngspice failed, see {tmp_path / 'hand.log'}"
-    errors = [line for line in output.splitlines() if re.match(r"\s*Error", line)]
-    assert not errors, errors
-    return output
-
-
 def numbers(output, key, count):
     match = re.search(rf"^{key} (.*)$", output, re.M)
     assert match, f"ngspice printed no {key} line"
@@ -121,10 +104,10 @@ def bench_row(output):
     return steering.evaluate(rows[("tessera_buf_1", "A=1")], supply), supply
 
 
-def test_swing_is_load_times_steered_current(netlist, tmp_path):
+def test_swing_is_load_times_steered_current(netlist, ngspice):
     control = ["let hand_tail = i(vsense)[last]", "let hand_load = v(load_end)[last]", "let hand_off = i(voff)[last]",
                'echo "hand $&hand_tail $&hand_load $&hand_off"']
-    output = simulate(tmp_path, buffer_deck(netlist, ("tt", "typ", 25, 1.2, 0), control))
+    output = ngspice(buffer_deck(netlist, ("tt", "typ", 25, 1.2, 0), control))
     row, supply = bench_row(output)
     tail, load_end, off = numbers(output, "hand", 3)
     load = (supply - load_end) / tail
@@ -140,11 +123,11 @@ def test_swing_is_load_times_steered_current(netlist, tmp_path):
     assert row["droop"] == pytest.approx(droop, abs=0.0005)
 
 
-def test_tail_margin_against_the_tail_fingers(netlist, tmp_path):
+def test_tail_margin_against_the_tail_fingers(netlist, ngspice):
     fingers = tail_fingers(netlist)
     control = [f'echo "finger {name} $&@n.xbuf_1.{name}.nsg13_lv_nmos[vdss] '
                f'$&@n.xbuf_1.{name}.nsg13_lv_nmos[ids] $&@n.xbuf_1.{name}.nsg13_lv_nmos[gm]"' for name in fingers]
-    output = simulate(tmp_path, buffer_deck(netlist, ("ss", "wcs", 125, 1.08, 10), control))
+    output = ngspice(buffer_deck(netlist, ("ss", "wcs", 125, 1.08, 10), control))
     row, _ = bench_row(output)
 
     # Read each finger's own saturation voltage, and take 2 Id/gm by hand

@@ -48,7 +48,7 @@ def run(tmp_path):
     (tmp_path / DRC).write_text(database())
     (tmp_path / "run_seconds").write_text("1234\n")
     (tmp_path / "inputs").mkdir()
-    (tmp_path / "inputs" / "sources").write_text("/work/main/lef/tessera_cml.lef /work/main/build/gds\n")
+    (tmp_path / "inputs" / "sources").write_text("/home/user/tessera-cml/lef/tessera_cml.lef /home/user/tessera-cml/build/gds\n")
     (tmp_path / "inputs" / "commit").write_text(COMMIT + "\n")
     (tmp_path / "inputs" / "changes").write_text("")
     return tmp_path
@@ -66,7 +66,7 @@ def test_known_times_are_read(run):
     assert totals == {"global routing": (616, 1038), "detailed routing": (488, 907)}
     assert "5_2_route.log:32: 0 router violations after the last iteration" in lines
     assert "6_drc.lyrdb: 0 markers of the platform's KLayout DRC deck" in lines
-    assert lines[0] == "inputs: /work/main/lef/tessera_cml.lef and the GDS in /work/main/build/gds"
+    assert lines[0] == "inputs: /home/user/tessera-cml/lef/tessera_cml.lef and the GDS in /home/user/tessera-cml/build/gds"
     assert lines[1] == "tree: commit 0e095c7, uncommitted changes: none"
     assert lines[-1] == "whole probe run: 1234 s elapsed"
 
@@ -124,7 +124,7 @@ def test_uncommitted_inputs_are_listed(run):
     ("commit", "0e095c7\n", "is no commit"),
     ("commit", "", "is no commit"),
     ("changes", "lef/tessera_cml.lef\n", "cannot read"),
-    ("sources", "/work/main/lef/tessera_cml.lef\n", "expected the LEF and the GDS folder"),
+    ("sources", "/home/user/tessera-cml/lef/tessera_cml.lef\n", "expected the LEF and the GDS folder"),
 ], ids=["short commit", "empty commit", "garbled change", "no GDS folder"])
 def test_garbled_inputs_record_fails(run, name, text, message):
     (run / "inputs" / name).write_text(text)

@@ -30,21 +30,26 @@ class RailError(ValueError):
     pass
 
 
+def styled_lines(text):
+    """Lines of a Magic tech file under the typical and the high extraction style, with that style."""
+    current = None
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("variants"):
+            styles = stripped.split(None, 1)[1] if len(stripped.split()) > 1 else ""
+            current = "typical" if styles.startswith("(),") else "high" if "(hrhc)" in styles else None
+        elif current is not None:
+            yield current, stripped
+
+
 def sheet_resistances(path=TECH):
     """Metal and via resistance (ohm per square, ohm per cut) of the typical and high corners."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise RailError(f"cannot read {path}: {error.strerror}") from None
-    corners, current = {}, None
-    for line in text.splitlines():
-        stripped = line.strip()
-        if stripped.startswith("variants"):
-            styles = stripped.split(None, 1)[1] if len(stripped.split()) > 1 else ""
-            current = "typical" if styles.startswith("(),") else "high" if "(hrhc)" in styles else None
-            continue
-        if current is None:
-            continue
+    corners = {}
+    for current, stripped in styled_lines(text):
         match = re.match(r"resist\s+\(allm(\d)\)/metal\d\s+(\d+)", stripped)
         if match:
             corners.setdefault(current, {})[f"metal{match.group(1)}"] = int(match.group(2)) / 1000

@@ -5,6 +5,8 @@ import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+from study.body.rail import styled_lines
+
 KIT = "ihp-sg13g2"
 ITF = "libs.tech/parasitics/itf/sg13g2_typ.itf"
 RESISTOR_CORNERS = "libs.tech/ngspice/models/cornerRES.lib"
@@ -94,15 +96,10 @@ def rsil_coefficients(path):
 def contact_corners(path):
     """Activ contact resistance (ohm per cut) of the typical and high extraction styles."""
     text = read(path)
-    corners, current = {}, None
-    for line in text.splitlines():
-        stripped = line.strip()
-        if stripped.startswith("variants"):
-            styles = stripped.split(None, 1)[1] if len(stripped.split()) > 1 else ""
-            current = "typical" if styles.startswith("(),") else "high" if "(hrhc)" in styles else None
-            continue
+    corners = {}
+    for current, stripped in styled_lines(text):
         match = re.match(r"contact\s+alldiffcont\s+(\S+)", stripped)
-        if match and current:
+        if match:
             corners[current] = positive(match.group(1), f"{path}: alldiffcont") / 1000
     for corner in ("typical", "high"):
         if corner not in corners:

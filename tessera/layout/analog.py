@@ -449,6 +449,18 @@ def chains(subcircuit, limit):
         return (node not in subcircuit.ports and len(ends) == 2 and all(end in resistors for end in ends)
                 and ends[0].kind == ends[1].kind and ends[0].w == ends[1].w)
 
+    # Stop after as many steps as there are resistors, because a closed loop has no end
+    def walk(first):
+        chain, came, current = [first], None, first
+        for _ in range(len(resistors) + 1):
+            nodes = [node for node in current.nodes[:2] if inner(node)]
+            step = [other for node in nodes for other in uses[node] if other is not current and other is not came]
+            if not step:
+                return chain
+            came, current = current, step[0]
+            chain.append(current)
+        raise ValueError(f"resistors from {first.name} close a loop with no end")
+
     merged, seen = [], set()
     for device in subcircuit.devices:
         if device in seen:
@@ -457,21 +469,8 @@ def chains(subcircuit, limit):
             merged.append(device)
             continue
         # Walk to one end of the chain, then collect it to the other
-        start, came = device, None
-        while True:
-            nodes = [node for node in start.nodes[:2] if inner(node)]
-            step = [other for node in nodes for other in uses[node] if other is not start and other is not came]
-            if not step:
-                break
-            came, start = start, step[0]
-        chain, came, current = [start], None, start
-        while True:
-            nodes = [node for node in current.nodes[:2] if inner(node)]
-            step = [other for node in nodes for other in uses[node] if other is not current and other is not came]
-            if not step:
-                break
-            came, current = current, step[0]
-            chain.append(current)
+        start = walk(device)[-1]
+        chain = walk(start)
         seen.update(chain)
         ends = [node for item in chain for node in item.nodes[:2] if not inner(node)]
         if len(ends) != 2:
