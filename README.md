@@ -35,7 +35,7 @@ Every cell, its function and its pins are listed once in the cell table `tessera
 | tessera_tocml_1 | CMOS A to MCML Y | not drawn yet |
 | tessera_tocmos_1 | MCML A to CMOS Y | not drawn yet |
 
-Each MCML pin X has its complement X_N, except the CMOS pins of the converters. Every drawn cell passes drc, abutment, lvs, pex, lef and original in sign-off. No cell has Liberty or a Verilog model yet, so none is signed off for logic or timing, and everything still missing is listed in `signoff/pending`. The figure CELL.area_um2 of `signoff run signoff/tessera.toml` is the area inside prBoundary, and the row body_area measures the bounding box. Every cell port is a Metal2 column, except VBN (Metal3 bars), VDD and VSS (Metal1 rails).
+Each MCML pin X has its complement X_N, except the CMOS pins of the converters. Every drawn cell passes drc, abutment, lvs, pex, lef and original in sign-off. No logic cell has Liberty or a Verilog model yet, so none is signed off for logic or timing, and everything still missing is listed in `signoff/pending`. tessera_bias_1 has no logic, so its Verilog model declares VBN alone and its bias bench stands in for logic and arcs. The figure CELL.area_um2 of `signoff run signoff/tessera.toml` is the area inside prBoundary, and the row body_area measures the bounding box. Every cell port is a Metal2 column, except VBN (Metal3 bars), VDD and VSS (Metal1 rails).
 
 ## Programming
 
@@ -81,8 +81,9 @@ Both commands install what is missing first. Debian packages are installed as ro
 | Layout | `build/gds/tessera_*.gds` | `python3 -m tessera.layout` (klayout.db, no PCells), not committed |
 | Abstract | `lef/tessera_cml.lef` | `python3 -m tessera.lef` from the GDS, pin directions from the cell table, committed |
 | Site | `lef/tessera_site.lef` | written once |
+| Verilog model | `verilog/tessera_cml.v` | `python3 -m tessera.verilog` from the cell table, committed; it holds tessera_bias_1 alone until the logic cells are characterised |
 
-Sign-off compares the committed LEF and generated schematics with the ones just built, so run `make refresh` and commit them whenever the layout or a program changes.
+Sign-off compares the committed LEF, Verilog and generated schematics with the ones just built, so run `make refresh` and commit them whenever the layout or a program changes.
 
 ## Tests
 
