@@ -5,8 +5,9 @@ Each row gives a failure case, its fix and the test or run that covers it.
 Rows R1 to R9 come from the review of the plan, S1 to S6 from the second
 review of the plan, R10 to R15 from the review of the first drawn body,
 C1 to C11 from the review of the choice of the widened body, F1 to F12
-from the review of the compact floorplan, and B1 to B10 from the review of
-the bias cell.
+from the review of the compact floorplan, B1 to B10 from the review of
+the bias cell, and B11 to B20 from the review of its revised swing
+reference.
 The figures of the S rows are the review's own and were not simulated here.
 A covering test that is not built yet is listed in ``signoff/pending``.
 
@@ -368,9 +369,11 @@ A covering test that is not built yet is listed in ``signoff/pending``.
      - The 4 µm body holds 0.25 V up to about 0.66 GHz, the widened body
        about 0.61 GHz (tt, fanout of one). Both are far from 1 GHz.
      - wrong
-     - None for the choice; the toggle row stays open for the compact body.
-     - Toggle bench
-     - Not built yet, on the pending list
+     - None for the choice. The toggle bench on the compact body with the
+       bias cell reads 0.656 GHz at tt and 0.633 GHz at ss, so toggle_rate
+       is missed and on the pending list.
+     - Toggle bench (toggle_rate)
+     - Exists; the miss is on the pending list
    * - C8
      - The compact floorplan at 6 µm devices lands near the limit
      - The 36-site sketch at 4 µm grows to about 45 sites at 6 µm, 43 with
@@ -556,7 +559,8 @@ A covering test that is not built yet is listed in ``signoff/pending``.
      - Exists
    * - B2
      - The bias cell cannot be placed under the planned row cut
-     - The cell is 414.7 µm (864 sites) wide. The platform's TopMetal1
+     - The cell is 554.4 µm (1155 sites) wide since the swing reference
+       was sized for matching (864 sites before). The platform's TopMetal1
        stripes come every 75.6 µm, and the row cut under each stripe leaves
        about 72 µm, so no row segment holds the cell, and without the cut the
        grid's via stacks would land on its VBN and signal metal.
@@ -573,10 +577,18 @@ A covering test that is not built yet is listed in ``signoff/pending``.
        over 30 samples, about 5 mV to 7 mV of VBN error for each sigma, and
        the least sample regulates 0.252 V.
      - high
-     - None yet: larger PTAT devices or a trim. The steering bench samples
-       the bias cell with the cells in swing_mismatch.
+     - The swing reference was redesigned for matching. The CTAT current
+       flows from its follower through the swing resistor with no mirror,
+       the PTAT term passes one NMOS mirror in strong inversion, the
+       reference resistors are rppd (about a third of rhigh's mismatch for
+       the same body), the PTAT pair is 1 to 8 at 10/1 µm and the
+       amplifier's input pair 10/2.5 µm in weak inversion. The replica's
+       sigma at tt and 25 °C fell from 12.6 mV to 3.8 mV (30 seeded
+       samples, ``python3 -m study.bias.mismatch``), and the nominal swing
+       there rose from 0.291 V to 0.304 V. The steering bench samples the
+       bias cell with the cells in swing_mismatch.
      - swing_mismatch in sign-off with the bias cell in the deck
-     - Exists; see the pending list for its figure
+     - Exists
    * - B4
      - Mirror pairs are drawn at different finger widths
      - MXP was drawn as five 1.6 µm fingers against MPP2's two 1 µm fingers,
@@ -592,19 +604,33 @@ A covering test that is not built yet is listed in ``signoff/pending``.
        PTAT term takes over only near 110 °C. The design regulates about
        0.29 V at tt and 25 °C, not the 0.33 V of C4.
      - medium
-     - The steering bench now runs on the bias cell at every corner and
-       temperature of sign-off; temperatures in between are not run.
-     - Steering bench with the bias cell
-     - Exists at −40 °C, 25 °C and 125 °C
+     - The steering bench runs on the bias cell at every corner and
+       temperature of sign-off. At 50 °C, 75 °C and 100 °C it was run once
+       at tt and tt_rlow with the tail gates 10 mV low, 0 and 10 mV high.
+       The least worst-vector swing was 0.2537 V at tt and 75 °C, near
+       where the PTAT term takes over, against 0.25 V.
+     - Steering bench with the bias cell; ``signoff sim
+       signoff/tessera.toml steering --corner tt_rlow,tt --at
+       temp=50,75,100 --samples 0``
+     - Exists at −40 °C, 25 °C and 125 °C in sign-off; the temperatures
+       in between were run once and are not in CI
    * - B6
      - Placement ignores matching and current paths
      - The replica's devices, the mirror pairs and the VDD taps of the
        replica load and of the swing resistor lie far apart, joined by long
        Metal3 and Metal1, and the extraction carries no wire resistance.
      - medium
-     - None yet; the placement follows the nets, not matching.
+     - None yet; the placement follows the nets, not matching. A
+       resistive extraction (parasitics = "rc" on tessera_bias_1 in a
+       scratch configuration, ``signoff sim CONFIG bias``) of the cell
+       before the swing reference was revised raised the swing by 3 mV to
+       6 mV (0.3354 V to 0.3416 V at ss_rlow and −40 °C) and the tail
+       current by up to 0.9 µA (51.04 µA there), and moved the phase
+       margin by under 1° and the start-up by under 10 ns. The revised
+       cell was not extracted with resistance, because the bias bench
+       took over 50 minutes with it on three cores.
      - A resistive extraction of the bias cell
-     - Not built yet
+     - Run once on the former cell; not in CI
    * - B7
      - The generator can run out of tracks and serves three ports only
      - 10 of 13 Metal3 tracks are in use at one point, ports other than
@@ -642,5 +668,114 @@ A covering test that is not built yet is listed in ``signoff/pending``.
      - low
      - Corrected in the pending list, the review rows and the deck; the
        study's layout remarks are the study's own.
+     - Reading
+     - Done
+   * - B11
+     - The bias study's mismatch runs could not be repeated
+     - The study set its seed with ``set rndseed`` in ``.spiceinit``, which
+       ngspice 45 ignores. Three runs of one seed gave 0.2983 V, 0.2953 V
+       and 0.3040 V, so the study's sigma of 2.8 mV was one draw among
+       others. The body study seeded its runs the same way.
+     - high
+     - Both studies put ``.option seed`` under the title line of every
+       mismatch deck. The revised reference gives 3.8 mV at tt and 25 °C
+       with seeds 1 to 30. The body study's tables made with ``--seeds``
+       before this fix cannot be repeated and were not run again.
+     - ``python3 -m study.bias.mismatch --check-seeds``;
+       ``tests/test_study_bias.py``
+     - Exists
+   * - B12
+     - The study's mismatch figure leaves out the replica-to-cell error
+     - The study measures the replica's own swing. With mismatch only in
+       the bias cell, the swing of a unit cell had a sigma of 6.0 mV to
+       6.8 mV against 3.7 mV to 5.5 mV on the replica, and with every
+       device mismatched 7.7 mV to 9.7 mV.
+     - high
+     - The sign-off row swing_mismatch samples every device of the bias
+       cell and of the cells, and judges the worst vector's swing, which is
+       the figure that counts; the study's figure stays the replica's.
+     - swing_mismatch in sign-off
+     - Exists
+   * - B13
+     - The amplifier's input pair left saturation when hot
+     - Its drain-source voltage is the pair's gate-source voltage plus the
+       swing less the PMOS diode's, 0.097 V to 0.105 V at 125 °C against a
+       saturation voltage of 0.155 V to 0.167 V, and the loop gain with one
+       cell fell to 30.5 dB at tt_rlow and 125 °C.
+     - medium
+     - The PMOS diodes and outputs are three 3/1 µm devices each, which
+       lowers their source-gate voltage. The pair now keeps 46 mV to
+       115 mV above saturation at every sign-off corner and temperature,
+       and the loop gain at 125 °C is about 43 dB.
+     - ``python3 -m study.bias.headroom``; not in CI
+     - Exists as a study
+   * - B14
+     - The bench reads the phase margin high, and the margin rests on XRZ
+     - A true break of the loop at the replica gate gave 52.3° at tt_rlow
+       and −40 °C with one cell where the bench read 59.5°. Shorted, XRZ
+       leaves 31° with one cell. XRZ is rhigh, whose corner spread is ±25 %.
+     - medium
+     - None yet. The bench's least figure on the extracted cell is 51.4°
+       at tt_rlow and −40 °C with one cell, above the 45° limit; the row
+       is judged at each corner's own temperature, where it is 54.1° at
+       least. A double-injection check of the bench and XRZ in rppd are
+       open.
+     - bias bench (bias_phase_margin); ``python3 -m study.bias.loop_check``
+     - Exists; the double-injection check is on the pending list
+       (review:B14_loop_check)
+   * - B15
+     - The start-up boost stayed on when hot
+     - MSB3 carried 0.78 µA at tt and 0.97 µA at tt_rlow at 125 °C, about
+       20 % of the amplifier's tail current.
+     - medium
+     - MSB1 is 6 µm long, so MSB3 carries 1.9 % of the tail current at
+       most at 125 °C. Its spread under mismatch and the sf, fs and ff
+       corners were not run.
+     - ``python3 -m study.bias.headroom``; start_up in sign-off
+     - Exists as a study
+   * - B16
+     - The larger-of is a soft blend and the PTAT copy moves with process
+     - The excess starts near 60 °C to 70 °C at tt and near 100 °C at ss,
+       MOD and MXD run at a ratio of 0.60 to 0.77 against the intended
+       0.5, and the swing at 125 °C is 0.328 V at tt and 0.323 V at ss.
+     - medium
+     - None; the need of the body is met at every corner and temperature
+       of sign-off with margin (regulated_swing and worst_vector_swing).
+     - steering and bias benches
+     - Exists
+   * - B17
+     - The supply moves the swing where the PTAT term rules
+     - At tt_rlow and 125 °C the drop is 0.3253 V at 1.08 V and 0.3367 V
+       at 1.32 V, against the need of 0.325 V.
+     - low
+     - None; tt is judged at 1.2 V, as the specification sets it.
+     - Not run in sign-off
+     - Not built
+   * - B18
+     - The excess path wastes current
+     - In the flat regime MXP's 13 µA to 28 µA go to VSS through MXC and
+       MXA, comparable with the 40 µA tail.
+     - low
+     - None yet; MXP, MXA and MXC can be scaled down together.
+     - Not built
+     - Not built
+   * - B19
+     - Headroom and start-up of the revised reference
+     - No hazard was found: every device under the swing resistor keeps at
+       least 0.13 V, the start-up injector is off, 10 ns and 100 µs ramps
+       and forced starts recover, and DC sweeps of VDD up and down differ
+       by at most 0.52 mV.
+     - low
+     - None needed.
+     - bias bench (start_up)
+     - Exists
+   * - B20
+     - Study statements that no table showed
+     - The study's mismatch table and least sample, its explanation of the
+       loop-check gap, the boost's leak and the claim that the PTAT copy is
+       the same at tt and ss had no table behind them.
+     - low
+     - The study was run again with seeded draws, the headroom table was
+       added, and tables not run again say so.
      - Reading
      - Done

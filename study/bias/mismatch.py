@@ -25,8 +25,9 @@ def only(deck, group):
     return "\n".join(lines) + "\n"
 
 
-def sample(process, resistors, temp, seed, group=None):
+def sample(process, resistors, temp, seed, group=None, repeat=0):
     tag = f"{process}_{resistors}_{temp}_seed{seed}" + (f"_{group.split()[0]}" if group else "")
+    tag += f"_repeat{repeat}" if repeat else ""
     deck = operating.deck(process, resistors, temp).replace(
         "\n".join(simulate.header(process, resistors, temp)),
         "\n".join(simulate.header(process, resistors, temp, mismatch=True)))
@@ -37,10 +38,32 @@ def sample(process, resistors, temp, seed, group=None):
     return process, resistors, temp, seed, points[simulate.SUPPLIES.index(simulate.PROCESSES[process])]["replica"]
 
 
+def reproducible(process="tt", resistors="typ", temp=25, seeds=(1, 2)):
+    """Run the first seed twice and the second once; the repeat must agree exactly and the seeds must differ."""
+    first, second = seeds
+    if first == second:
+        raise simulate.SimulationError(f"two different seeds are needed, not {first} twice")
+    jobs = [(process, resistors, temp, first, None, 0), (process, resistors, temp, first, None, 1),
+            (process, resistors, temp, second, None, 0)]
+    once, again, other = (result[-1] for result in simulate.parallel(sample, jobs))
+    print(f"mismatch: seed {first} gives {once:.6f} V and {again:.6f} V, seed {second} gives {other:.6f} V", flush=True)
+    if once != again:
+        raise simulate.SimulationError(f"seed {first} is not reproducible: {once:.6f} V against {again:.6f} V")
+    if once == other:
+        raise simulate.SimulationError(f"seeds {first} and {second} give the same draw, {once:.6f} V")
+    return once, again, other
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m study.bias.mismatch")
     parser.add_argument("--only", help="keep mismatch in the device group whose schematic comment begins so")
+    parser.add_argument("--check-seeds", action="store_true",
+                        help="only check that a seed repeats exactly and that two seeds differ")
     args = parser.parse_args(argv)
+    if args.check_seeds:
+        reproducible()
+        print("mismatch: seeds reproducible")
+        return 0
     jobs = [(*corner, seed, args.only) for corner in CORNERS for seed in SEEDS]
     print(f"mismatch: {len(jobs)} runs", flush=True)
     results = simulate.parallel(sample, jobs)

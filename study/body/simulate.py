@@ -40,22 +40,32 @@ def header(corner, resistors, mismatch=False, kit=KIT):
             f".temp {spec['temp']}"], spec["vdd"]
 
 
-def prepare(folder, seed=None):
+def prepare(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     source = PDK_ROOT / KIT / "libs.tech" / "ngspice" / ".spiceinit"
     if not source.exists():
         raise SimulationError(f"no kit .spiceinit at {source}")
     text = source.read_text() + "\nset num_threads=1\n"
-    if seed is not None:
-        text += f"set rndseed={int(seed)}\n"
     (folder / ".spiceinit").write_text(text)
     return folder
 
 
+def seeded(deck, seed):
+    """Put the seed of the mismatch draws under the title line of the deck."""
+    lines = deck.splitlines()
+    if not lines or lines[0].startswith("."):
+        raise SimulationError("a deck must begin with its title line")
+    return "\n".join([lines[0], f".option seed={int(seed)}", *lines[1:]]) + "\n"
+
+
 def run(deck, folder, name="deck", seed=None, expect=()):
     """Run one deck in batch mode; return its output, failing on any ngspice error or missing line."""
-    folder = prepare(folder, seed)
+    folder = prepare(folder)
+
+    # Seed the deck itself, because ngspice 45 ignores set rndseed in .spiceinit
+    if seed is not None:
+        deck = seeded(deck, seed)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")

@@ -11,7 +11,7 @@ The universal body is a three-level NMOS current-switching tree on one tail devi
 | Tail device (gate on VBN) | 8 µm / 0.5 µm, two fingers |
 | Tail resistor, tail source to VSS | one rppd segment of 0.5 µm by 1.75 µm, about 1 kΩ |
 | Loads | three rppd segments of 0.5 µm by 4.6 µm in series for each output, about 7.4 kΩ |
-| Regulated swing | 0.33 V, set by the bias cell's replica |
+| Regulated swing | 0.304 V at tt and 25 °C, 0.304 V to 0.340 V over the sign-off corners from −40 °C to 125 °C, set by tessera_bias_1 (bias bench on the extracted cell) |
 | Cell | 39 sites of `tessera_site`, 18.72 µm by 7.56 µm (141.52 µm², the figure area_um2 of sign-off) |
 
 The sizes hold the steering rule: with every input at the least stated swing (0.25 V) and the tail gates 10 mV off either way, the differential swing |Y − Y_N| of every vector of every programmed cell is at least 0.25 V and the higher output is within 0.05 V of VDD, at tt and ss from −40 °C to 125 °C. The wider top and middle pairs lift the swing floor of the vectors in which a lower level decides, and the tail resistor takes about a third off the tail current's sensitivity to an error on VBN or VSS. It was chosen over two cascaded two-level stages because it keeps every three-input function in one stage at one tail current, and the two-stage body stays the fallback if the compact body misses the speed row (`doc/design_review.rst`, rows C1 to C11).
@@ -22,7 +22,7 @@ Every cell, its function and its pins are listed once in the cell table `tessera
 
 | Cell | Function | Status |
 |---|---|---|
-| tessera_bias_1 | VBN, the replica bias of tail and load | drawn from its schematic, 864 sites (414.72 µm) |
+| tessera_bias_1 | VBN, the replica bias of tail and load | drawn from its schematic, 1111 sites (533.28 µm) |
 | tessera_buf_1 | Y = A | drawn on the universal body |
 | tessera_mux2_1 | Y = S ? A1 : A0 | drawn on the universal body |
 | tessera_and2_1 | Y = A & B | drawn on the universal body |
@@ -60,9 +60,9 @@ The lower-level columns MID and BOT share one x position and are split at the VD
 
 ## Bias cell
 
-tessera_bias_1 drives VBN for up to 256 unit cells. A replica of the body's stack (one load, one on device per level with its gate at VDD, the tail and the tail resistor) sits under an amplifier that drives VBN until the replica's low output lies the regulated swing below VDD. The swing reference is a current through rhigh resistors of the same width as those that set the current, so the resistor corner cancels. The current is the larger of a flat sum of a PTAT and a CTAT loop and a PTAT copy, because the body needs the most swing at 125 °C and typical process. The amplifier takes its bias from a resistor, a start-up circuit lifts both loops from 0 V, and an NMOS capacitor decouples VBN. The circuit, its device table and its figures over every corner are in `study/bias/README.md`.
+tessera_bias_1 drives VBN for up to 256 unit cells. A replica of the body's stack (one load, one on device per level with its gate at VDD, the tail and the tail resistor) sits under an amplifier that drives VBN until the replica's low output lies the regulated swing below VDD. The swing reference is a current through an rppd resistor, set by a gate-source voltage and a weak-inversion gate-source difference over rppd resistors of the same width, so the resistor corner cancels to within about 2 %. The CTAT part of the current flows through the swing resistor without a mirror, which keeps the reference's mismatch to about 3 mV sigma. The current is the larger of the sum of both terms and a PTAT copy, because the body needs the most swing at 125 °C and typical process. The amplifier takes its bias from a resistor, a start-up circuit lifts the PTAT loop from 0 V, a boost adds amplifier current until VBN is up, and an NMOS capacitor with a series resistor decouples VBN. The circuit, its device table and its figures over every corner are in `study/bias/README.md`.
 
-The layout is drawn from `cdl/tessera_bias_1.cdl` by `tessera/layout/analog.py`, which places every device in an x range of its own. NMOS hang from the VSS rail and PMOS from the VDD rail, in an NWell with its n-tap under the rail. Every finger of the schematic is split alike wherever it is drawn, so that the devices of a mirror match. NMOS fingers wider than 2 µm lie flat, with their gates along x as in the body, so that the replica's devices have the body's own geometry. Resistors are straight rppd or rhigh segments, and a chain of resistors in series is drawn as one chain of segments, which sign-off merges as it merges the schematic's. Every pin reaches a Metal3 track or a rail through a Metal2 vertical of its own, and VBN reaches both bars, which a Metal2 strap joins. The cell is wide, 864 sites, because every device has its own columns in the lower half and the start-up devices are 10 µm to 20 µm long. It is too wide to place under the planned row cut, which is open (design review, row B2).
+The layout is drawn from `cdl/tessera_bias_1.cdl` by `tessera/layout/analog.py`, which places every device in an x range of its own. NMOS hang from the VSS rail and PMOS from the VDD rail, in an NWell with its n-tap under the rail. Every finger of the schematic is split alike wherever it is drawn, so that the devices of a mirror match. NMOS fingers wider than 2 µm lie flat, with their gates along x as in the body, so that the replica's devices have the body's own geometry. Resistors are straight rppd or rhigh segments, and a chain of resistors in series is drawn as one chain of segments, which sign-off merges as it merges the schematic's. Every pin reaches a Metal3 track or a rail through a Metal2 vertical of its own, and VBN reaches both bars, which a Metal2 strap joins. The cell is wide, 1111 sites, because every device has its own columns in the lower half, the start-up devices are 10 µm to 20 µm long and the reference's devices are sized for matching. It is too wide to place under the planned row cut, which is open (design review, row B2).
 
 ## Set-up and use
 
@@ -103,12 +103,13 @@ The planted faults are patches in `tests/faults/`, each applied to a copy.
 
 ## Benches
 
-The specification rows are measured by `signoff run` on the netlists that `signoff extract` writes, with the benches in `benches/`. The steering and headroom benches take VBN from the extracted tessera_bias_1 on a supply of its own, with the error vbn_error_mv between its VBN and the tail gates. The speed bench keeps a replica stand-in, so that tessera_mux2_1 is timed at exactly 0.33 V: an extracted tessera_buf_1 with every level on, whose VBN an ideal amplifier drives until its low output sits 0.33 V under VDD.
+The specification rows are measured by `signoff run` on the netlists that `signoff extract` writes, with the benches in `benches/`. The steering, headroom and toggle benches take VBN from the extracted tessera_bias_1 on a supply of its own, the first two with the error vbn_error_mv between its VBN and the tail gates. The speed bench keeps a replica stand-in, so that tessera_mux2_1 is timed at exactly 0.33 V: an extracted tessera_buf_1 with every level on, whose VBN an ideal amplifier drives until its low output sits 0.33 V under VDD.
 
 | Bench | Rows | What it does |
 |---|---|---|
 | `steering.sp` (from `make_steering.py`), figures by `steering.py` | worst_vector_swing, swing_mismatch, high_level, tail_headroom | solves every legal vector of every programmed cell and the latch's hold vectors, with inputs at VDD and VDD − 0.25 V and the tail gates off by vbn_error_mv |
 | `bias.sp` (from `make_bias.py`), figures by `bias.py` | tail_current, regulated_swing, start_up, bias_phase_margin, bias_ripple | runs tessera_bias_1 with one unit cell and with 256 unit cells (one instance at m = 256) behind VBN wiring: the operating point, the loop gain cut at VBN, the start-up from a 1 µs VDD ramp and the ripple of 256 cells switching together |
+| `toggle.sp` (from `make_toggle.py`), figures by `toggle.py` | toggle_rate, toggle_rate_goal | drives tessera_buf_1 at a fanout of one through two tessera_buf_1 from a complementary square wave, whose frequency is the toggle rate; after 8 cycles to settle it finds the highest rate at which the least swing \|Y − Y_N\| over 8 cycles is still 0.25 V, over a fixed sweep from 0.5 GHz to 6 GHz and a bisection to 2 % |
 | `speed.sp` (from `make_speed.py`), figures by `speed.py` | mux2_speed, mux2_speed_goal | times every arc of tessera_mux2_1 and of sg13g2_mux2_1 in one deck, each cell driving copies of itself |
 
 Besides the corners of the specification, sign-off runs tt_rlow and ss_rlow, the same corners with the kit's low-resistance rppd corner. `benches/capacitance.py` writes `doc/capacitance.rst`, the capacitance of every signal net of tessera_mux2_1 by part. The comparison of the body candidates on extracted netlists, with the bias scheme and its group size, is in `study/body/README.md`. `study/strip/README.md` simulates a top device whose strips are contacted at one end, as the compact floorplan draws them, and `study/pin_access/README.md` measures the router's pin access on a small block with the kit's flow.
