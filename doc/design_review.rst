@@ -46,8 +46,11 @@ A covering test that is not built yet is listed in ``signoff/pending``.
        1.8 ps of the zero crossing in the probe run. The characteriser
        reports that gap at every point. If the gap cannot be held, the
        differential Liberty carries single-ended tables for each pin.
-     - Edge bench on tessera_buf_1, and signoff's arcs check
-     - Not built yet, on the sign-off pending list
+     - Edge bench on tessera_buf_1 (edge_symmetry), and signoff's arcs check
+     - The edge bench exists. On the extracted compact body with the bias
+       cell the gap is 19.2 % at tt and 17.3 % at ss at 250 ps and a
+       fanout of four, so the linear loads do not hold it and the row is
+       on the pending list; the arcs check waits for the characteriser
    * - R3
      - Power-grid via stacks short tessera Metal2
      - The platform's grid drops a via stack with pads on Metal2 to Metal5
@@ -98,7 +101,7 @@ A covering test that is not built yet is listed in ``signoff/pending``.
      - Linear rppd loads of about 7.5 kΩ, drawn in the body, with the
        regulated swing fixed at 0.30 V and 0.25 V as the least.
      - Edge bench and steering bench
-     - Not built yet, on the sign-off pending list
+     - Both exist; edge_symmetry is missed (R2)
    * - R7
      - Characterisation exceeds the CI budget
      - 29 arcs at 16 points and 14 bisected constraint tables need 3,600
@@ -523,16 +526,18 @@ A covering test that is not built yet is listed in ``signoff/pending``.
        coupled 0.31 fF to VBN and C_N 0.12 fF in tessera_maj3_1.
      - low
      - HI is now the first lower-level column, between VBN and the inputs.
-     - pex coupling, and the bias ripple bench when the bias cell comes
-     - The ripple bench is not built yet
+     - pex coupling, and the bias ripple bench
+     - Exists (bias_ripple)
    * - F11
      - The outputs are loaded unequally
      - Y_N climbs to Metal2 over the Y load to reach its own, so Y_N
        carries about 0.4 fF more wiring than Y.
      - low
      - None; the edge-symmetry bench measures the effect.
-     - Edge bench
-     - Not built yet: the characteriser
+     - Edge bench (edge_symmetry)
+     - Exists. The gaps of Y and Y_N differ in size by up to 10 ps (for
+       example −53.1 ps and +62.7 ps at tt), while the gap itself is up to
+       63 ps (R2)
    * - F12
      - Documents described the old floorplan
      - The README still described two programming channels and ties to
