@@ -236,9 +236,13 @@ A covering test that is not built yet is listed in ``signoff/pending``.
        vbn_error_mv of −10, 0 and +10, bias_ripple is 5 mV at most, and the
        bias scheme keeps ripple and VSS drop inside 10 mV. The bias is
        replica-regulated, never a fixed current.
-     - Steering and headroom benches with vbn_error_mv, and the bias
-       bench for ripple
-     - Steering and headroom benches with vbn_error_mv exist; the bias bench for ripple comes with the bias cell
+     - Steering and headroom benches with vbn_error_mv, the bias bench
+       for ripple, and the pending row review:R11_ripple_drive
+     - Steering and headroom benches with vbn_error_mv exist. The bias
+       bench drives its 256 cells from ideal 0.33 V ramps of 100 ps and
+       meets bias_ripple; driven by tessera_buf_1 the ripple fails the
+       5 mV row, which stays open on the pending list under
+       review:R11_ripple_drive
    * - R12
      - Narrow top pairs lose the latch's hold
      - With GATE off at ss 125 °C and D against Q, 2 µm top pairs let Q
@@ -526,8 +530,11 @@ A covering test that is not built yet is listed in ``signoff/pending``.
        coupled 0.31 fF to VBN and C_N 0.12 fF in tessera_maj3_1.
      - low
      - HI is now the first lower-level column, between VBN and the inputs.
-     - pex coupling, and the bias ripple bench
-     - Exists (bias_ripple)
+     - pex coupling, the bias ripple bench, and the pending row
+       review:R11_ripple_drive
+     - Exists (bias_ripple), with the cells driven from ideal 0.33 V
+       ramps of 100 ps; driven by tessera_buf_1 the ripple fails the
+       5 mV row (pending list, review:R11_ripple_drive)
    * - F11
      - The outputs are loaded unequally
      - Y_N climbs to Metal2 over the Y load to reach its own, so Y_N

@@ -108,7 +108,7 @@ The specification rows are measured by `signoff run` on the netlists that `signo
 | Bench | Rows | What it does |
 |---|---|---|
 | `steering.sp` (from `make_steering.py`), figures by `steering.py` | worst_vector_swing, swing_mismatch, high_level, tail_headroom | solves every legal vector of every programmed cell and the latch's hold vectors, with inputs at VDD and VDD − 0.25 V and the tail gates off by vbn_error_mv |
-| `bias.sp` (from `make_bias.py`), figures by `bias.py` | tail_current, regulated_swing, start_up, bias_phase_margin, bias_ripple | runs tessera_bias_1 with one unit cell and with 256 unit cells (one instance at m = 256) behind VBN wiring: the operating point, the loop gain cut at VBN, the start-up from a 1 µs VDD ramp and the ripple of 256 cells switching together |
+| `bias.sp` (from `make_bias.py`), figures by `bias.py` | tail_current, regulated_swing, start_up, bias_phase_margin, bias_ripple | runs tessera_bias_1 with one unit cell and with 256 unit cells (one instance at m = 256) behind VBN wiring: the operating point, the loop gain cut at VBN, the start-up from a 1 µs VDD ramp and the ripple of 256 cells switching together from ideal 0.33 V ramps of 100 ps, which reads below the ripple of cells driven by tessera cells (on the pending list) |
 | `edges.sp` (from `make_edges.py`), figures by `edges.py` | edge_symmetry | drives tessera_buf_1 with complementary ramps of 20 ps, 80 ps and 250 ps at fanouts of one and four, and compares each output's crossing of its own mid-swing with the differential zero crossing, as a share of the delay |
 | `toggle.sp` (from `make_toggle.py`), figures by `toggle.py` | toggle_rate, toggle_rate_goal | drives tessera_buf_1 at a fanout of one through two tessera_buf_1 from a complementary square wave, whose frequency is the toggle rate; after 8 cycles to settle it finds the highest rate at which the least swing \|Y − Y_N\| over 8 cycles is still 0.25 V, over a fixed sweep from 0.5 GHz to 6 GHz and a bisection to 2 % |
 | `speed.sp` (from `make_speed.py`), figures by `speed.py` | mux2_speed, mux2_speed_goal | times every arc of tessera_mux2_1 and of sg13g2_mux2_1 in one deck, each cell driving copies of itself |

@@ -165,7 +165,7 @@ Made by `python3 -m study.bias.headroom` at the four sign-off corners, on tesser
 | ss | bcs | 25 | 50.0 | 0.3366 | 1.40 | 61.4 | 86.7 | 3.47 |
 | ss | bcs | 125 | 49.7 | 0.3386 | 1.43 | 61.0 | 87.3 | 2.72 |
 
-Made by `python3 -m study.bias.dynamics`, which runs `benches/bias.sp` under its own header at every process, resistor corner and temperature, at the process's sign-off supply, and reads the figures with `benches/bias.py`. The start-up is the longer of the one-cell and the 256-cell load. The ripple is with 256 cells switching together behind the VBN wiring. The phase margin with one cell is 60.0° at least, at tt_rlow and −40 °C. The start-up is 1.53 µs at most, at ss, res_wcs and 125 °C, where the amplifier's output current of a few microamperes slews VBN into 256 cells once MSB3 has turned off. The ripple is 3.95 mV at most, at ss_rlow and −40 °C. Without MSB1 to MSB3 it reached 2.59 µs, at ss, res_wcs and 125 °C.
+Made by `python3 -m study.bias.dynamics`, which runs `benches/bias.sp` under its own header at every process, resistor corner and temperature, at the process's sign-off supply, and reads the figures with `benches/bias.py`. The start-up is the longer of the one-cell and the 256-cell load. The ripple is with 256 cells switching together from ideal 0.33 V ramps of 100 ps behind the VBN wiring. The phase margin with one cell is 60.0° at least, at tt_rlow and −40 °C. The start-up is 1.53 µs at most, at ss, res_wcs and 125 °C, where the amplifier's output current of a few microamperes slews VBN into 256 cells once MSB3 has turned off. The ripple is 3.95 mV at most, at ss_rlow and −40 °C. Without MSB1 to MSB3 it reached 2.59 µs, at ss, res_wcs and 125 °C.
 
 ## Checks of the bench's method
 
@@ -229,6 +229,8 @@ post = "python3 benches/bias.py"
 | start_up | at most 2 µs | 1.698 µs | ss, 25 °C | 1.218 µs to 1.698 µs |
 | bias_phase_margin | at least 45° | 54.1° | tt_rlow, 1 cell | 54.1° to 86.8° |
 | bias_ripple | at most 5 mV | 4.00 mV | ss_rlow, −40 °C | 2.64 mV to 4.00 mV |
+
+bias_ripple is met only with the deck's ideal drive, 0.33 V ramps of 100 ps into the 256 cells; with the 256 cells driven by tessera_buf_1 it fails, over 5 mV at every sign-off corner, as the pending list says (row review:R11_ripple_drive).
 
 The phase margin row is judged at each corner's own temperature. The bench also prints it in the runs at −40 °C and 125 °C, where the least figure is 51.4° at tt_rlow and −40 °C with one cell. A true break of the loop at one cell reads about 7° lower than the bench (design review, row B14). The deck probes the cell's inner nets `rep` and `ref`, which the extracted netlist must keep under these names.
 
